@@ -1,0 +1,45 @@
+Second design review (issue 6)
+==============================
+
+Cases found by a second reading of the plan and the specification. Each that held for the plan
+is entered here in short, with what was run. Where the part is not built yet, the rule it must
+keep is in ``docs/spec.md`` (section "Rules for parts not built yet") and the case stands in
+``signoff/pending`` as a ``review2:`` row.
+
+Case 1: a termination halves the swing of an x1 driver
+------------------------------------------------------
+
+Held, by simulation. ev_term puts a second x1 load in parallel with the driver's own, so the
+terminated net swings half of what the driver swings unterminated. Run: ``signoff sim
+signoff/evencurrent.toml term_swing`` (bench ``benches/term_swing.sp``, extracted netlists,
+fixed 0.74 V VTAIL stand-in): 0.256 V at tt and 0.174 V at ss, against 0.508 V and 0.339 V
+unterminated (bench ``swing``). The case is kept as the project row ``term_swing_min`` (at least
+0.30 V) in ``signoff/evencurrent.toml``; it fails and stands in ``signoff/pending``. Fix to come:
+a driver for terminated nets (twice the x1 tail current, the x1 load), used before ev_term in the
+demonstrator.
+
+Case 2: the bias rows can pass when ev_bias_rep never starts
+------------------------------------------------------------
+
+Held, by reading: "within 1% of its final value" is met by a VTAIL that stays at 0 V, and a tail
+current taken from an operating point at full VDD can find the wanted state that a power-up never
+reaches. Not simulated: ev_bias_rep is not drawn (issue 3). Rule for its bench: settle against the
+regulated VTAIL, take tail_x1 at the end of the ramp, and add a 1 ms ramp from 0 V that must reach
+the same tail current.
+
+Case 3: the demonstrator's current rows pass best when the chain does not switch
+-------------------------------------------------------------------------------
+
+Held, by reading: a CML chain draws its tail currents whether or not it switches, so a chain
+that does not follow its input gives the best chain_change and chain_ripple. Not simulated: the
+demonstrator is not built. Rule for its bench: a clock of at least 1 GHz, and a failure unless at
+each activity every CML stage swings at least 0.30 V and the CMOS output makes every expected
+transition.
+
+Case 4: precharged dynamic outputs leave ev_cml2cmos undefined
+--------------------------------------------------------------
+
+Held, by reading: while CLK is low a dynamic cell drives A = A_N = VDD, which the converter's
+legal set (A ^ A_N) never exercises. Not simulated: neither cell is drawn. Rule for ev_cml2cmos:
+a stated output for A = A_N = VDD by a built-in offset smaller than its least input, tested with
+mismatch and behind a dynamic cell through whole clock cycles.

@@ -1,0 +1,97 @@
+"""The resistive load pair shared by ev_cml_inv and ev_term.
+
+Each load is `segs` straight rppd segments in series (an odd count), drawn as vertical columns
+side by side: the outer column's top end goes to the VDD rail, the segments zig-zag inwards and
+the inner column's bottom end is the output. The two loads stand side by side, the true load on
+the left; their inner columns sit under Metal2 tracks k and k + 1, so the outputs are a
+differential pin pair (architecture, section 2).
+"""
+
+from .. import draw, template
+from ..draw import rect
+from ..errors import EvError
+
+PARAMS = {
+    # name: (default, low, high, meaning)
+    "load_w": (0.5, 0.5, 2.0, "rppd width, um"),
+    "load_l": (5.5, 1.0, 5.5, "rppd segment length, um"),
+    "load_segs": (3, 1, 7, "rppd segments in series in each load (odd)"),
+}
+
+POLY_SPACE = 0.18      # between the heads of neighbouring segments (GatPoly space)
+
+
+def check(p):
+    if int(p["load_segs"]) % 2 != 1:
+        raise EvError(f"load_segs must be odd (1 to 7), not {p['load_segs']}: the output is the "
+                      f"inner segment's bottom end")
+
+
+def pitch(p):
+    return round(p["load_w"] + POLY_SPACE, 4)
+
+
+def body_y(p):
+    """The body's lower and upper ends, centred in the cell's height."""
+    y0 = round(template.CELL_HEIGHT / 2 - p["load_l"] / 2, 3)
+    return y0, round(y0 + p["load_l"], 3)
+
+
+def columns(p, k):
+    """Column centres (x, um): (left load from inner to outer, right load from inner to outer),
+    with the inner columns under Metal2 tracks k and k + 1."""
+    pt = pitch(p)
+    d = (pt - template.M2_PITCH) / 2
+    c_in_left = round(template.m2_track_x(k) - d, 4)
+    c_in_right = round(c_in_left + pt, 4)
+    n = int(p["load_segs"])
+    left = [round(c_in_left - i * pt, 4) for i in range(n)]
+    right = [round(c_in_right + i * pt, 4) for i in range(n)]
+    return left, right
+
+
+def first_track(p):
+    """The least Metal2 track k for the left load's inner column, with the outer column's
+    SalBlock kept 0.21 um (half of Sal.b) inside the cell's left side."""
+    n = int(p["load_segs"])
+    pt = pitch(p)
+    d = (pt - template.M2_PITCH) / 2
+    k = 0
+    while True:
+        outer = template.m2_track_x(k) - d - (n - 1) * pt
+        if outer - p["load_w"] / 2 - draw.RPPD_SAL_SIDE >= 0.21 - 1e-9:
+            return k
+        k += 1
+
+
+def right_edge(p, k):
+    """The rightmost x of the loads' implant and SalBlock, um."""
+    _, right = columns(p, k)
+    return round(right[-1] + p["load_w"] / 2 + draw.RPPD_SAL_SIDE, 4)
+
+
+def draw_loads(cell, p, k):
+    """Draw both loads. Returns the output points (x, y) of the left and right loads."""
+    layout = cell.layout()
+    w, ln = p["load_w"], p["load_l"]
+    y0, y1 = body_y(p)
+    seg = draw.rppd(layout, w, ln)
+    hm = draw.RPPD_HEAD_M1
+    bot = (y0 - hm[1], y0 - hm[0])      # head Metal1, bottom end
+    top = (y1 + hm[0], y1 + hm[1])      # head Metal1, top end
+    half = w / 2 - draw.RPPD_M1_INSET
+    outs = []
+    for cols in columns(p, k):
+        n = len(cols)
+        for c in cols:
+            draw.place(cell, seg, c - w / 2, y0)
+        outer = cols[-1]
+        # outer segment's top end to the VDD rail
+        rect(cell, "Metal1", outer - half, top[0], outer + half, template.CELL_HEIGHT)
+        # zig-zag inwards: between columns i and i - 1, at the bottom when (n - 1 - i) is even
+        for i in range(n - 1, 0, -1):
+            a, b = cols[i], cols[i - 1]
+            band = bot if (n - 1 - i) % 2 == 0 else top
+            rect(cell, "Metal1", min(a, b) - half, band[0], max(a, b) + half, band[1])
+        outs.append((cols[0], round((bot[0] + bot[1]) / 2, 4)))
+    return outs

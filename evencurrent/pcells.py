@@ -1,0 +1,50 @@
+"""The "evencurrent" PCell library for klayout.db: one PCell a family, drawn by the family's
+own layout(cell, p), the same function that `make cells` uses."""
+
+import klayout.db as db
+
+from . import library
+
+LIB_NAME = "evencurrent"
+_registered = None
+
+
+def _declaration(mod):
+    class Family(db.PCellDeclarationHelper):
+        def __init__(self):
+            super().__init__()
+            self._mod = mod
+            for k, (default, lo, hi, meaning) in mod.PARAMS.items():
+                kind = self.TypeInt if isinstance(default, int) else self.TypeDouble
+                self.param(k, kind, f"{meaning} ({lo} to {hi})", default=default)
+            for k, choices in getattr(mod, "CHOICES", {}).items():
+                self.param(k, self.TypeString, k, default=mod.DEFAULTS[k])
+
+        def display_text_impl(self):
+            return mod.FAMILY
+
+        def produce_impl(self):
+            params = {k: getattr(self, k) for k in mod.PARAMS}
+            params.update({k: getattr(self, k) for k in getattr(mod, "CHOICES", {})})
+            _, p = library.resolve(mod.FAMILY, **params)
+            mod.layout(self.cell, p)
+
+    Family.__name__ = mod.FAMILY
+    return Family()
+
+
+class EvenCurrentLibrary(db.Library):
+    def __init__(self):
+        super().__init__()
+        self.description = "evencurrent current-mode logic cells for IHP SG13G2"
+        for name, mod in library.FAMILIES.items():
+            self.layout().register_pcell(name, _declaration(mod))
+        self.register(LIB_NAME)
+
+
+def register():
+    """Register the library once; later calls return the same one."""
+    global _registered
+    if _registered is None:
+        _registered = EvenCurrentLibrary()
+    return _registered

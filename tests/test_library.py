@@ -1,0 +1,160 @@
+"""The Library API and the build command line: good calls and bad input."""
+
+import hashlib
+import os
+
+import pytest
+
+from conftest import ROOT, run_module
+from evencurrent import library, template as T
+from evencurrent.check import template as check
+from evencurrent.errors import EvError
+
+
+def test_parametric_cell_has_all_its_views(lib):
+    c = lib.cell("ev_cml_inv", tail_nf=2, load="rppd")
+    assert c.cell.name == c.name and c.name != "ev_cml_inv_x1"
+    assert T.sites(c.width) is not None
+    assert "XMT tail VTAIL VSS VSS sg13_lv_nmos w=2u l=0.5u ng=2" in c.schematic
+    assert f"MACRO {c.name}" in c.lef and "SITE ev_site" in c.lef
+    assert f"module {c.name} (A, A_N, Y, Y_N);" in c.verilog
+
+
+def test_parametric_cell_keeps_the_template(lib, tmp_path):
+    c = lib.cell("ev_cml_inv", tail_nf=2, load_segs=5, load_l=4.0)
+    c.write(str(tmp_path))
+    for f in (c.name + ".gds", c.name + ".spice", c.name + ".lef", c.name + ".v"):
+        assert (tmp_path / f).is_file(), f
+    cells, bad = check.run([str(tmp_path / (c.name + ".lef"))], [str(tmp_path / (c.name + ".gds"))])
+    assert bad == []
+
+
+def test_fixed_variant_is_the_family_default(lib):
+    a = lib.cell("ev_cml_inv_x1")
+    b = lib.cell("ev_cml_inv")
+    assert a.name == b.name == "ev_cml_inv_x1"
+    assert a.schematic == b.schematic
+
+
+def test_term_loads_equal_the_inverter_loads(lib):
+    inv = lib.cell("ev_cml_inv_x1").schematic
+    term = lib.cell("ev_term").schematic
+    r_inv = sorted(l.split(" VSS ")[1] for l in inv.splitlines() if l.startswith("XR"))
+    r_term = sorted(l.split(" VSS ")[1] for l in term.splitlines() if l.startswith("XR"))
+    assert r_inv == r_term and len(r_inv) == 6
+
+
+def test_spice_ports_follow_the_lef_pin_order(lib):
+    for name in ("ev_cml_inv_x1", "ev_term"):
+        c = lib.cell(name)
+        ports = c.schematic.splitlines()[0].split()[2:]
+        lef_pins = [l.split()[1] for l in c.lef.splitlines() if l.startswith("  PIN ")]
+        assert ports == lef_pins
+
+
+@pytest.mark.parametrize("name,params,words", [
+    ("ev_nand", {}, "unknown cell 'ev_nand'"),
+    ("ev_cml_inv", {"tail_nf": 3}, "tail_nf=3 is out of range 1 to 2"),
+    ("ev_cml_inv", {"load_l": 5.6}, "load_l=5.6 is out of range"),
+    ("ev_cml_inv", {"load_l": 0.99}, "load_l=0.99 is out of range"),
+    ("ev_cml_inv", {"tail_nf": "two"}, "is not a int"),
+    ("ev_cml_inv", {"tail_nf": 1.5}, "is not a int"),
+    ("ev_cml_inv", {"load": "rhigh"}, "load='rhigh' is not one of rppd"),
+    ("ev_cml_inv", {"tail_W": 1.0}, "unknown parameter 'tail_W'"),
+    ("ev_cml_inv", {"load_segs": 4}, "load_segs must be odd"),
+    ("ev_term", {"tail_nf": 2}, "unknown parameter 'tail_nf'"),
+])
+def test_bad_cell_or_parameter_names_what_is_valid(lib, name, params, words):
+    with pytest.raises(EvError, match=words.replace("(", r"\(").replace(")", r"\)")):
+        lib.cell(name, **params)
+
+
+def test_error_lists_the_valid_names(lib):
+    with pytest.raises(EvError) as e:
+        lib.cell("ev_nand")
+    assert "ev_cml_inv" in str(e.value) and "ev_term" in str(e.value)
+    with pytest.raises(EvError) as e:
+        lib.cell("ev_cml_inv", width=3)
+    assert "tail_nf" in str(e.value) and "load_l" in str(e.value)
+
+
+def test_limits_themselves_are_accepted(lib):
+    c = lib.cell("ev_cml_inv", tail_nf=2, load_segs=1, tail_w=1.5, load_l=5.5)
+    assert T.sites(c.width) is not None
+    c = lib.cell("ev_term", load_l=1.0, load_segs=7, load_w=2.0)
+    assert T.sites(c.width) is not None
+
+
+def test_shortest_load_that_fits_the_floorplan(lib):
+    # the wires between the loads' heads need load_l >= 3.73 um with the default devices
+    assert T.sites(lib.cell("ev_cml_inv", load_l=3.73).width) is not None
+    with pytest.raises(EvError, match="load_l=3.72 .* does not fit"):
+        lib.cell("ev_cml_inv", load_l=3.72)
+    with pytest.raises(EvError, match="does not fit"):
+        lib.cell("ev_cml_inv", load_l=5.5, tail_w=1.5, pair_w=1.5)
+
+
+def test_wrong_kit_is_refused():
+    with pytest.raises(EvError, match="unknown kit 'nokit'"):
+        library.Library(kit_name="nokit")
+
+
+def _tree(path):
+    h = hashlib.sha256()
+    for d, _, files in sorted(os.walk(path)):
+        for f in sorted(files):
+            p = os.path.join(d, f)
+            h.update(p.encode())
+            with open(p, "rb") as fh:
+                h.update(fh.read())
+    return h.hexdigest()
+
+
+def test_missing_pdk_root_fails_and_writes_nothing(tmp_path):
+    code, out = run_module(["evencurrent.build", "cells", "--out", str(tmp_path)],
+                           env={"PDK_ROOT": None})
+    assert code == 2 and "PDK_ROOT is not set" in out
+    assert list(tmp_path.iterdir()) == []
+
+
+def test_missing_kit_pcell_library_fails(tmp_path):
+    (tmp_path / "pdk" / "ihp-sg13g2").mkdir(parents=True)
+    out_dir = tmp_path / "out"
+    code, out = run_module(["evencurrent.build", "cells", "--out", str(out_dir)],
+                           env={"PDK_ROOT": str(tmp_path / "pdk")})
+    assert code == 2 and "PCell library is missing" in out
+    assert not out_dir.exists()
+
+
+def test_pdk_root_without_the_kit_fails(tmp_path):
+    code, out = run_module(["evencurrent.build", "views", "--out", str(tmp_path / "v")],
+                           env={"PDK_ROOT": str(tmp_path)})
+    assert code == 2 and "holds no ihp-sg13g2" in out
+
+
+def test_unknown_batch_fails_and_writes_nothing(tmp_path):
+    code, out = run_module(["evencurrent.build", "cells", "--out", str(tmp_path),
+                            "--batch", "wave9"])
+    assert code == 2 and "unknown batch 'wave9'" in out and "central" in out
+    assert list(tmp_path.iterdir()) == []
+
+
+def test_views_leave_the_committed_folders_untouched(tmp_path):
+    """Design review R2: `make views` writes build/views only; lef/, verilog/, spice/ change only
+    through `make update-views`."""
+    before = {d: _tree(os.path.join(ROOT, d)) for d in ("lef", "verilog", "spice")}
+    code, out = run_module(["evencurrent.build", "views", "--out", str(tmp_path / "views")])
+    assert code == 0, out
+    code, out = run_module(["evencurrent.build", "views"], cwd=ROOT)
+    assert code == 0, out
+    after = {d: _tree(os.path.join(ROOT, d)) for d in ("lef", "verilog", "spice")}
+    assert before == after
+    assert (tmp_path / "views" / "lef" / "ev_site.lef").is_file()
+
+
+def test_written_files_say_which_command_made_them():
+    for d, ext in (("lef", ".lef"), ("verilog", ".v"), ("spice", ".spice")):
+        for f in os.listdir(os.path.join(ROOT, d)):
+            if f.endswith(ext):
+                first = open(os.path.join(ROOT, d, f)).readline()
+                assert "generated by `make views`" in first, (d, f)

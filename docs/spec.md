@@ -1,0 +1,80 @@
+# evencurrent: specification
+
+The bounds below are the specification's. They live in `signoff/evencurrent.limits.toml`, a
+locked copy that `signoff run signoff/evencurrent.toml` compares with the locked original; this
+page repeats them for reading. Rows the project adds of its own are in `signoff/evencurrent.toml`.
+What is not met yet stands in `signoff/pending` with its reason.
+
+## Template
+
+The row template of every cell (architecture, section 2). `evencurrent/template.py` holds these
+numbers and nothing else defines them; `python -m evencurrent.check.template --spec docs/spec.md`
+(run by `make`) fails if a row of this table and the module differ.
+
+| item | value | note |
+|---|---|---|
+| site width | 0.96 um | SITE ev_site, CLASS CORE, SYMMETRY Y; every cell width is a whole number of sites |
+| cell height | 7.56 um | 18 Metal1 tracks; twice the kit's 3.78 |
+| rail width | 0.44 um | Metal1 VSS centred on y = 0, VDD on y = 7.56, full width |
+| rail band | 0.40 um | from each edge: no Activ and no pSD |
+| Metal1 pitch | 0.42 um | horizontal tracks |
+| Metal2 pitch | 0.48 um | vertical pin tracks, x = 0.24 + 0.48 k |
+| Metal2 offset | 0.24 um | |
+| Metal3 pitch | 0.42 um | horizontal tracks, y = 0.42 k; the bias tracks are tracks 2 and 16 |
+| bias track width | 0.20 um | Metal3, full width |
+| VTAIL height | 0.84 um | Metal3 track 2: gate of every tail current source |
+| VBIAS height | 6.72 um | Metal3 track 16: gate of every PMOS bias and load device |
+
+Pins: `A A_N B B_N CLK Y Y_N VTAIL VBIAS VDD VSS`; a differential pair has its true pin on Metal2
+track k and its `_N` pin on track k + 1. Names: `ev_FUNCTION_xDRIVE`.
+
+## Corners
+
+| corner | process | vdd (V) | temp (C) | res, cap |
+|---|---|---|---|---|
+| tt | tt | 1.20 | 25 | typical |
+| ss | ss | 1.08 | 125 | wcs |
+
+## Rows
+
+| row | figure | bound | what |
+|---|---|---|---|
+| swing_min | swing.swing_min_v | >= 0.30 V | ev_cml_inv_x1 in a chain at a 500 MHz square wave: smallest single-ended swing of Y and Y_N, both edges |
+| swing_max | swing.swing_max_v | <= 0.60 V | the same chain: largest single-ended swing |
+| nm_min | nm.nm_min_mv | >= 150 mV | ev_cml_inv_x1, differential VTC both ways: smallest of NM_H and NM_L (30 mismatch samples) |
+| toggle_min | toggle.f_max_ghz | >= 1.0 GHz | highest square-wave input frequency at which the fourth stage's swing is >= 90% of its DC swing |
+| tail_x1 | bias.i_tail_x1_ua | 25 to 60 uA | x1 tail current under ev_bias_rep's VTAIL |
+| bias_settle | bias.settle_ns | <= 500 ns | VTAIL within 1% of final after VDD ramps from 0 in 10 ns |
+| term_ratio | term.r_ratio | 0.85 to 1.15 | ev_term: each side over the x1 load resistance, in one bench |
+| decap_density | decap.c_per_um2_ff | >= 0.8 fF/um2 | ev_decap at 10 MHz over its area |
+| chain_change | chain.cml_idd_change_pct | <= 5 % | demonstrator, CML section on VDD_CML: mean supply current over activity 0.1, 0.5, 1.0 |
+| chain_ripple | chain.cml_ipp_pct | <= 20 % | demonstrator, CML section: supply-current peak-to-peak over mean, worst activity |
+| toggle_stretch | toggle.f_max_ghz | >= 3.0 GHz | stretch, tt only; gates nothing |
+| delay_stretch | swing.delay_ps | <= 35 ps | stretch, tt only: delay a stage at fan-out one |
+
+## Project rows (signoff/evencurrent.toml)
+
+| row | figure | bound | what |
+|---|---|---|---|
+| term_swing_min | term_swing.swing_min_v | >= 0.30 V | the swing of a terminated net: an x1 inverter driving ev_term and one x1 input (design-review case 1 of the second review) |
+
+## Rules for parts not built yet
+
+From the second design review (issue 6, `doc/design_review.rst`); each stands in
+`signoff/pending` until its part is built and the rule is a bench or test:
+- ev_bias_rep's bench `bias`: settle_ns is measured against the regulated VTAIL (the level the
+  replica loop is set to), not the run's last value; i_tail_x1_ua is taken at the end of the VDD
+  ramp; a second ramp of 1 ms from 0 V must reach the same tail current.
+- The demonstrator's bench `chain`: a clock of at least 1 GHz; the bench fails unless at each
+  activity every CML stage swings at least 0.30 V and the CMOS output makes every expected
+  transition.
+- ev_cml2cmos: a stated output for A = A_N = VDD (a built-in offset smaller than its least input
+  swing), tested with mismatch and behind a dynamic cell through whole clock cycles.
+- A net that ev_term terminates is driven by a driver for terminated nets (twice the x1 tail
+  current, the x1 load), whose terminated swing is held to 0.30 to 0.60 V (row term_swing_min).
+
+## Stand-in bias
+
+Until ev_bias_rep exists (issue 3), the cells' signoff fixture and the benches drive VTAIL from a
+fixed 0.74 V source at both corners. The tail current then does not track the corner, as the
+replica bias will make it; `signoff/pending` holds this as a `plan:` row.
