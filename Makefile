@@ -53,9 +53,14 @@ pending:
 	@echo "--- signoff/pending: what is open"
 	@cat signoff/pending
 
-test: unit all
-	status=0; $(SIGNOFF) run signoff/evencurrent.toml || status=$$?; \
-	$(MAKE) --no-print-directory pending; exit $$status
+# the steps one after another, each timed (docs/ci.md records a run's times)
+test: setup
+	t0=$$(date +%s); $(MAKE) --no-print-directory unit; t1=$$(date +%s); \
+	$(MAKE) --no-print-directory all; t2=$$(date +%s); \
+	status=0; $(SIGNOFF) run signoff/evencurrent.toml || status=$$?; t3=$$(date +%s); \
+	$(MAKE) --no-print-directory pending; \
+	echo "make test: unit tests $$((t1 - t0)) s, build $$((t2 - t1)) s, signoff run $$((t3 - t2)) s"; \
+	exit $$status
 
 clean:
 	rm -rf build

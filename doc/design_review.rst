@@ -9,14 +9,19 @@ keep is in ``docs/spec.md`` (section "Rules for parts not built yet") and the ca
 Case 1: a termination halves the swing of an x1 driver
 ------------------------------------------------------
 
-Held, by simulation. ev_term puts a second x1 load in parallel with the driver's own, so the
-terminated net swings half of what the driver swings unterminated. Run: ``signoff sim
-signoff/evencurrent.toml term_swing`` (bench ``benches/term_swing.sp``, extracted netlists,
-fixed 0.74 V VTAIL stand-in): 0.256 V at tt and 0.174 V at ss, against 0.508 V and 0.339 V
-unterminated (bench ``swing``). The case is kept as the project row ``term_swing_min`` (at least
-0.30 V) in ``signoff/evencurrent.toml``; it fails and stands in ``signoff/pending``. Fix to come:
-a driver for terminated nets (twice the x1 tail current, the x1 load), used before ev_term in the
-demonstrator.
+Held, by simulation, and fixed. ev_term puts a second x1 load in parallel with the driver's
+own, so the terminated net swings half of what the driver swings unterminated. Run: ``signoff sim
+signoff/evencurrent.toml term_swing`` with an ev_cml_inv_x1 driving the terminated net
+(extracted netlists, fixed 0.74 V VTAIL stand-in): 0.256 V at tt and 0.174 V at ss, against
+0.508 V and 0.339 V unterminated (bench ``swing``).
+
+Fix: a driver for terminated nets, ``ev_cml_drv_x1``: two tail fingers (twice the x1 current)
+into the x1 load. With a 1 um pair its terminated swing was 0.473 V at tt but 0.292 V at ss, as an
+x1 input swing no longer steered the doubled current fully; with a 1.5 um pair it is 0.500 V at
+tt and 0.329 V at ss. The case stays as the project rows ``term_swing_min`` (at least 0.30 V) and
+``term_swing_max`` (at most 0.60 V) in ``signoff/evencurrent.toml``, on bench
+``benches/term_swing.sp``; the demonstrator must use this driver before ev_term
+(``docs/spec.md``).
 
 Case 2: the bias rows can pass when ev_bias_rep never starts
 ------------------------------------------------------------

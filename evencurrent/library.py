@@ -23,7 +23,7 @@ FAMILIES = {m.FAMILY: m for m in (cml_inv, term)}
 
 # batches of `make cells`: one GDS each (architecture, section 5)
 BATCHES = {
-    "central": ["ev_cml_inv_x1", "ev_term"],
+    "central": ["ev_cml_inv_x1", "ev_cml_drv_x1", "ev_term"],
 }
 
 

@@ -1,6 +1,6 @@
 """The benches' own measurements (the .control blocks of benches/*.sp), run on ideal waveforms
-whose figures are known by hand: unequal values in both orders, and a missing edge that must
-leave no figure."""
+whose figures follow from the waveforms' definitions in each test: unequal values in both
+orders, and a missing edge that must leave no figure."""
 
 import os
 
@@ -117,8 +117,9 @@ def term_swing_deck(y2, y2n):
 
 
 @pytest.mark.parametrize("sy,syn", [(0.30, 0.25), (0.25, 0.30)])
-def test_term_swing_takes_the_least(tmp_path, sy, syn):
+def test_term_swing_takes_the_least_and_the_greatest(tmp_path, sy, syn):
     e = [T0 + 100e-12, T0 + 1e-9 + 100e-12]
     fig, out = ngspice(term_swing_deck(square(1.2 - sy, 1.2, False, e),
                                        square(1.2 - syn, 1.2, True, e)), str(tmp_path))
     assert fig["swing_min_v"][0] == pytest.approx(0.25, abs=1e-3), out
+    assert fig["swing_max_v"][0] == pytest.approx(0.30, abs=1e-3), out

@@ -16,7 +16,7 @@ def deck(lib, bench, extra=""):
     with open(os.path.join(ROOT, "benches", bench)) as f:
         text = f.read()
     title, rest = text.split("\n", 1)
-    cells = "".join(lib.cell(n).schematic for n in ("ev_cml_inv_x1", "ev_term"))
+    cells = "".join(lib.cell(n).schematic for n in ("ev_cml_inv_x1", "ev_cml_drv_x1", "ev_term"))
     return title + "\n" + TT + cells + extra + rest
 
 
@@ -27,12 +27,15 @@ def swing(lib, tmp_path_factory):
 
 def dc_swing(lib, folder, terminated=False):
     """Second simulation: the operating point of the chain's first three stages with the
-    input held, high minus low of stage 3's outputs (stage 2's with a termination)."""
-    lines = ["* dc swing", TT, lib.cell("ev_cml_inv_x1").schematic, lib.cell("ev_term").schematic,
-             "vdd vdd 0 {vdd}", "vtail vtail 0 0.74", "va a 0 {vdd}", "van an 0 {vdd-0.4}",
-             "x1 a an y1 y1n vtail 0 vdd 0 ev_cml_inv_x1",
-             "x2 y1 y1n y2 y2n vtail 0 vdd 0 ev_cml_inv_x1",
-             "x3 y2 y2n y3 y3n vtail 0 vdd 0 ev_cml_inv_x1"]
+    input held, high minus low of stage 3's outputs; terminated: stage 2 is ev_cml_drv_x1 with
+    ev_term on its outputs, and its own outputs' levels are taken."""
+    lines = ["* dc swing", TT] + [lib.cell(n).schematic for n in
+                                   ("ev_cml_inv_x1", "ev_cml_drv_x1", "ev_term")]
+    stage2 = "ev_cml_drv_x1" if terminated else "ev_cml_inv_x1"
+    lines += ["vdd vdd 0 {vdd}", "vtail vtail 0 0.74", "va a 0 {vdd}", "van an 0 {vdd-0.4}",
+              "x1 a an y1 y1n vtail 0 vdd 0 ev_cml_inv_x1",
+              f"x2 y1 y1n y2 y2n vtail 0 vdd 0 {stage2}",
+              "x3 y2 y2n y3 y3n vtail 0 vdd 0 ev_cml_inv_x1"]
     if terminated:
         lines.append("xt y2 y2n vtail 0 vdd 0 ev_term")
     lines += [".op", ".control", "run",
@@ -104,3 +107,11 @@ def test_terminated_swing_equals_its_dc_swing(lib, tmp_path):
     fig, out = ngspice(deck(lib, "term_swing.sp"), str(tmp_path / "tr"))
     dc = dc_swing(lib, str(tmp_path / "dc"), terminated=True)
     assert fig["swing_min_v"][0] == pytest.approx(dc, rel=0.03), out
+    assert fig["swing_max_v"][0] == pytest.approx(dc, rel=0.03), out
+
+
+def test_terminated_driver_swings_as_an_x1_net(lib, swing, tmp_path):
+    """Hand calculation: twice the tail current into two x1 loads in parallel is the x1
+    swing; the driver's swing on its terminated net lies within 10% of the x1 chain's."""
+    fig, out = ngspice(deck(lib, "term_swing.sp"), str(tmp_path))
+    assert fig["swing_min_v"][0] == pytest.approx(swing[0]["swing_min_v"][0], rel=0.10), out

@@ -30,12 +30,18 @@ DEFAULTS["load"] = "rppd"
 
 # fixed variants: name -> parameters that differ from DEFAULTS
 VARIANTS = {"ev_cml_inv_x1": {}}
+# the driver of a net that ev_term terminates: twice the x1 tail current into the x1 load, so
+# that the terminated net (its load and ev_term's in parallel) swings as an x1 net does; its
+# pair is 1.5 times as wide, so that an x1 input swing still steers the doubled current at ss
+# (with a 1 um pair the ss swing stayed at 0.29 V: signoff sim ... term_swing, 2026-12-19)
+VARIANTS["ev_cml_drv_x1"] = {"tail_nf": 2, "pair_w": 1.5}
 
 PINS = (("A", "INPUT"), ("A_N", "INPUT"), ("Y", "OUTPUT"), ("Y_N", "OUTPUT"),
         ("VTAIL", "INPUT"), ("VBIAS", "INPUT"), ("VDD", "INOUT"), ("VSS", "INOUT"))
 FUNCTION = {"Y": "!A", "Y_N": "!A_N"}
 VERILOG = {"Y": "~A", "Y_N": "~A_N"}
 DESCRIPTION = "current-mode inverter: NMOS pair, tail on VTAIL, rppd loads; Y = !A, Y_N = !A_N"
+NOTES = {"ev_cml_drv_x1": "for a net that ev_term terminates: unterminated it swings twice the x1 swing"}
 
 # vertical plan, um
 TAP_Y0 = 0.45              # substrate tap's Activ, above the rail band
@@ -57,18 +63,13 @@ def check(p):
 
 def schematic(p, name):
     """The circuit as a SPICE subcircuit, from the parameters (never from the layout)."""
-    n = int(p["load_segs"])
     nf = int(p["tail_nf"])
     lines = [f".subckt {name} " + " ".join(pn for pn, _ in PINS)]
     lines.append(f"XM1 Y A tail VSS sg13_lv_nmos w={p['pair_w']:g}u l={p['pair_l']:g}u ng=1 m=1")
     lines.append(f"XM2 Y_N A_N tail VSS sg13_lv_nmos w={p['pair_w']:g}u l={p['pair_l']:g}u ng=1 m=1")
     lines.append(f"XMT tail VTAIL VSS VSS sg13_lv_nmos w={p['tail_w'] * nf:g}u l={p['tail_l']:g}u "
                  f"ng={nf} m=1")
-    for side, out in (("L", "Y"), ("R", "Y_N")):
-        nodes = ["VDD"] + [f"{out.lower()}_r{i}" for i in range(1, n)] + [out]
-        for i in range(n):
-            lines.append(f"XR{side}{i + 1} {nodes[i]} {nodes[i + 1]} VSS rppd "
-                         f"w={p['load_w']:g}u l={p['load_l']:g}u m=1 b=0")
+    lines += load.schematic(p, ("Y", "Y_N"))
     lines.append(f".ends {name}")
     return "\n".join(lines) + "\n"
 

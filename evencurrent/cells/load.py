@@ -70,6 +70,19 @@ def right_edge(p, k):
     return round(right[-1] + p["load_w"] / 2 + draw.RPPD_SAL_SIDE, 4)
 
 
+def schematic(p, outputs):
+    """SPICE lines of both loads: segs rppd in series from VDD to each output, the substrate
+    (VSS) as each resistor's body."""
+    n = int(p["load_segs"])
+    lines = []
+    for side, out in zip(("L", "R"), outputs):
+        nodes = ["VDD"] + [f"{out.lower()}_r{i}" for i in range(1, n)] + [out]
+        for i in range(n):
+            lines.append(f"XR{side}{i + 1} {nodes[i]} {nodes[i + 1]} VSS rppd "
+                         f"w={p['load_w']:g}u l={p['load_l']:g}u m=1 b=0")
+    return lines
+
+
 def draw_loads(cell, p, k):
     """Draw both loads. Returns the output points (x, y) of the left and right loads."""
     layout = cell.layout()

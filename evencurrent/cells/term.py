@@ -31,13 +31,8 @@ def check(p):
 
 
 def schematic(p, name):
-    n = int(p["load_segs"])
     lines = [f".subckt {name} " + " ".join(pn for pn, _ in PINS)]
-    for side, out in (("L", "A"), ("R", "A_N")):
-        nodes = ["VDD"] + [f"{out.lower()}_r{i}" for i in range(1, n)] + [out]
-        for i in range(n):
-            lines.append(f"XR{side}{i + 1} {nodes[i]} {nodes[i + 1]} VSS rppd "
-                         f"w={p['load_w']:g}u l={p['load_l']:g}u m=1 b=0")
+    lines += load.schematic(p, ("A", "A_N"))
     lines.append(f".ends {name}")
     return "\n".join(lines) + "\n"
 

@@ -56,7 +56,14 @@ track k and its `_N` pin on track k + 1. Names: `ev_FUNCTION_xDRIVE`.
 
 | row | figure | bound | what |
 |---|---|---|---|
-| term_swing_min | term_swing.swing_min_v | >= 0.30 V | the swing of a terminated net: an x1 inverter driving ev_term and one x1 input (design-review case 1 of the second review) |
+| term_swing_min | term_swing.swing_min_v | >= 0.30 V | a terminated net: ev_cml_drv_x1 driving ev_term and one x1 input at 500 MHz, smallest single-ended swing (second design review, case 1) |
+| term_swing_max | term_swing.swing_max_v | <= 0.60 V | the same net, largest single-ended swing |
+
+## Cells beyond the plan's list
+
+| cell | why | what |
+|---|---|---|
+| ev_cml_drv_x1 | second design review, case 1: ev_term in parallel with an x1 load halves an x1 driver's swing (0.256 V at tt, 0.174 V at ss, bench term_swing with an x1 driver, 2026-12-19) | ev_cml_inv with two tail fingers (twice the x1 tail current), the x1 load and a 1.5 um pair; it drives nets that ev_term terminates, and unterminated it swings twice the x1 swing |
 
 ## Rules for parts not built yet
 
@@ -70,8 +77,8 @@ From the second design review (issue 6, `doc/design_review.rst`); each stands in
   transition.
 - ev_cml2cmos: a stated output for A = A_N = VDD (a built-in offset smaller than its least input
   swing), tested with mismatch and behind a dynamic cell through whole clock cycles.
-- A net that ev_term terminates is driven by a driver for terminated nets (twice the x1 tail
-  current, the x1 load), whose terminated swing is held to 0.30 to 0.60 V (row term_swing_min).
+- The demonstrator drives the net that ev_term terminates with ev_cml_drv_x1, never with an x1
+  inverter (rows term_swing_min and term_swing_max hold that net's swing to 0.30 to 0.60 V).
 
 ## Stand-in bias
 
