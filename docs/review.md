@@ -16,3 +16,14 @@ The second review's cases (issue 6) are in `doc/design_review.rst`.
 | R8 | CI would run 70 to 80 minutes | `docs/ci.md` records this landing's time by step; the full plan's estimate is `plan:doc:ci_full` | open until the plan is built |
 | R9 | kpex's Python 3.12 was unreachable on a fresh machine | not built: `plan:view:kpex` | open |
 | R10 | the kpex option rewrote the signed-off Liberty | not built: `plan:view:kpex`, `plan:view:liberty` | open |
+
+## Runs outside CI
+
+- Parametric cells: `signoff run --only drc,lvs,lef` on 15 variants of ev_cml_inv and ev_term
+  (tail_nf 2; load_l 3.7 to 5.5; load_segs 1, 5, 7; load_w 1 and 2; pair and tail widths and
+  lengths at their range ends), each written by `Library().cell(...).write()` into a scratch
+  folder with a configuration that is not committed, 2026-12-19: all passed but load_l = 3.7,
+  where a via pad stood 0.165 um from a load's head (M1.b). The floorplan now refuses loads
+  under 3.73 um with the default devices (`tests/test_library.py::test_shortest_load_that_fits_the_floorplan`),
+  and a second run on load_l = 3.73 (with default and with 0.5 um devices) and tail_nf = 2 passed.
+  Only the fixed variants are in CI (`plan:test:parametric` in signoff/pending).

@@ -84,4 +84,15 @@ From the second design review (issue 6, `doc/design_review.rst`); each stands in
 
 Until ev_bias_rep exists (issue 3), the cells' signoff fixture and the benches drive VTAIL from a
 fixed 0.74 V source at both corners. The tail current then does not track the corner, as the
-replica bias will make it; `signoff/pending` holds this as a `plan:` row.
+replica bias will make it; `signoff/pending` holds this as the row `plan:bias:stand_in`.
+
+With it, ev_cml_inv_x1's tail current, taken as the swing over the load resistance (benches
+`swing` and `term` on the extracted netlists, `signoff sim`, 2026-12-19):
+
+| corner | swing | load | tail current |
+|---|---|---|---|
+| tt | 0.508 V | 8.80 kohm | 57.7 uA |
+| ss | 0.339 V | 9.79 kohm | 34.7 uA |
+
+Both lie inside tail_x1's 25 to 60 uA; the tt figure is near its top, which the replica bias is
+to bring to the stated swing's current.
