@@ -38,6 +38,17 @@ def variants():
     return out
 
 
+def _number(default, v):
+    """v as the type of default (an int parameter takes only whole numbers), or None."""
+    try:
+        if isinstance(default, int):
+            f = float(v)
+            return int(f) if f == int(f) else None
+        return float(v)
+    except (TypeError, ValueError, OverflowError):
+        return None
+
+
 def resolve(name, **params):
     """The family module and full parameters for a family or variant name and overrides."""
     var = variants()
@@ -60,11 +71,7 @@ def resolve(name, **params):
             valid = sorted(list(mod.PARAMS) + list(getattr(mod, "CHOICES", {})))
             raise EvError(f"{mod.FAMILY}: unknown parameter {k!r}; valid: {', '.join(valid)}")
         default, lo, hi, meaning = mod.PARAMS[k]
-        try:
-            val = type(default)(v) if not isinstance(default, int) or float(v) == int(float(v)) \
-                else None
-        except (TypeError, ValueError):
-            val = None
+        val = _number(default, v)
         if val is None:
             raise EvError(f"{mod.FAMILY}: {k}={v!r} is not a {type(default).__name__} ({meaning})")
         if not lo <= val <= hi:

@@ -3,10 +3,11 @@
 Circuit: an NMOS differential pair (gates A and A_N, drains Y and Y_N), a tail NMOS whose gate
 is VTAIL, and two rppd loads from VDD. Y = !A and Y_N = !A_N for legal inputs (A ^ A_N).
 
-Floorplan (left to right): the two loads with the four Metal2 pins over them, then the
-transistors: a substrate tap at the bottom beside the VTAIL via stack, the tail above it, the
-pair above the tail, the pair's gate contacts above the pair. Metal1 runs horizontally from the
-devices to the pins; one Metal2 stub lifts the far drain (Y_N) over the gate contacts.
+Floorplan (left to right): the two loads, with the Y and Y_N pins over their inner segments,
+then the transistors: a substrate tap at the bottom beside the VTAIL via stack, the tail above
+it, the pair above the tail and the pair's gate contacts above the pair, under the A and A_N
+pins. Metal1 runs horizontally from the devices to the pins; a Metal2 stub lifts the far drain
+(Y_N) over the gate contacts, and Metal2 on Y_N's track takes it down to its load.
 """
 
 from .. import draw, template
@@ -58,7 +59,9 @@ PIN_MARGIN = 0.55          # a pin's Metal2 beyond its via, up and down (three M
 
 
 def check(p):
+    """Refuse parameters before anything is drawn: the loads' own rule, then the floorplan's."""
     load.check(p)
+    plan(p)
 
 
 def schematic(p, name):
