@@ -25,6 +25,11 @@ def swing(lib, tmp_path_factory):
     return ngspice(deck(lib, "swing.sp"), str(tmp_path_factory.mktemp("swing")))
 
 
+@pytest.fixture(scope="module")
+def term_swing(lib, tmp_path_factory):
+    return ngspice(deck(lib, "term_swing.sp"), str(tmp_path_factory.mktemp("term_swing")))
+
+
 def dc_swing(lib, folder, terminated=False):
     """Second simulation: the operating point of the chain's first three stages with the
     input held, high minus low of stage 3's outputs; terminated: stage 2 is ev_cml_drv_x1 with
@@ -103,15 +108,15 @@ def test_term_load_is_the_hand_resistance(lib, tmp_path):
     assert fig["r_ratio"] == pytest.approx([1.0, 1.0], abs=1e-6)
 
 
-def test_terminated_swing_equals_its_dc_swing(lib, tmp_path):
-    fig, out = ngspice(deck(lib, "term_swing.sp"), str(tmp_path / "tr"))
-    dc = dc_swing(lib, str(tmp_path / "dc"), terminated=True)
+def test_terminated_swing_equals_its_dc_swing(lib, term_swing, tmp_path):
+    fig, out = term_swing
+    dc = dc_swing(lib, str(tmp_path), terminated=True)
     assert fig["swing_min_v"][0] == pytest.approx(dc, rel=0.03), out
     assert fig["swing_max_v"][0] == pytest.approx(dc, rel=0.03), out
 
 
-def test_terminated_driver_swings_as_an_x1_net(lib, swing, tmp_path):
+def test_terminated_driver_swings_as_an_x1_net(swing, term_swing):
     """Hand calculation: twice the tail current into two x1 loads in parallel is the x1
     swing; the driver's swing on its terminated net lies within 10% of the x1 chain's."""
-    fig, out = ngspice(deck(lib, "term_swing.sp"), str(tmp_path))
+    fig, out = term_swing
     assert fig["swing_min_v"][0] == pytest.approx(swing[0]["swing_min_v"][0], rel=0.10), out
