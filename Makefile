@@ -41,7 +41,7 @@ update-views: views
 
 check-template: cells views
 	$(PY) -m evencurrent.check.template --lef build/views/lef/*.lef --gds build/gds/*.gds \
-	  --spec docs/spec.md
+	  --spec doc/spec.md
 
 unit: setup
 	$(PY) -m pytest tests
@@ -53,7 +53,7 @@ pending:
 	@echo "--- signoff/pending: what is open"
 	@cat signoff/pending
 
-# the steps one after another, each timed (docs/ci.md records a run's times)
+# the steps one after another, each timed (doc/ci.md records a run's times)
 test: setup
 	t0=$$(date +%s); $(MAKE) --no-print-directory unit; t1=$$(date +%s); \
 	$(MAKE) --no-print-directory all; t2=$$(date +%s); \

@@ -3,7 +3,7 @@ Second design review (issue 6)
 
 Cases found by a second reading of the plan and the specification. Each that held for the plan
 is entered here in short, with what was run. Where the part is not built yet, the rule it must
-keep is in ``docs/spec.md`` (section "Rules for parts not built yet") and the case stands in
+keep is in ``doc/spec.md`` (section "Rules for parts not built yet") and the case stands in
 ``signoff/pending`` as a ``review2:`` row.
 
 Case 1: a termination halves the swing of an x1 driver
@@ -21,7 +21,7 @@ x1 input swing no longer steered the doubled current fully; with a 1.5 um pair i
 tt and 0.329 V at ss. The case stays as the project rows ``term_swing_min`` (at least 0.30 V) and
 ``term_swing_max`` (at most 0.60 V) in ``signoff/evencurrent.toml``, on bench
 ``benches/term_swing.sp``; the demonstrator must use this driver before ev_term
-(``docs/spec.md``).
+(``doc/spec.md``).
 
 Case 2: the bias rows can pass when ev_bias_rep never starts
 ------------------------------------------------------------

@@ -1,7 +1,7 @@
 """The row template of evencurrent (architecture, section 2), as constants.
 
 Nothing else in the project defines a template number: the generators, the LEF writer and the
-template check import this module, and the check compares it with docs/spec.md's template table.
+template check import this module, and the check compares it with doc/spec.md's template table.
 Lengths are in micrometres; DBU is the layout database unit (1 nm).
 """
 
@@ -61,7 +61,7 @@ def sites(width_um):
     return int(nr)
 
 
-# The rows of docs/spec.md's template table that the check compares with this module:
+# The rows of doc/spec.md's template table that the check compares with this module:
 # (name in the table, value in um)
 SPEC_TABLE = {
     "site width": SITE_WIDTH,

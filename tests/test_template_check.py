@@ -188,11 +188,11 @@ def test_garbled_gds_fails(tmp_path):
 # ---- the specification's template table
 
 def test_spec_table_agrees():
-    assert check.check_spec(os.path.join(ROOT, "docs", "spec.md")) == []
+    assert check.check_spec(os.path.join(ROOT, "doc", "spec.md")) == []
 
 
 def test_spec_table_row_off_fails(tmp_path):
-    text = open(os.path.join(ROOT, "docs", "spec.md")).read()
+    text = open(os.path.join(ROOT, "doc", "spec.md")).read()
     p = tmp_path / "spec.md"
     p.write_text(text.replace("| VTAIL height | 0.84 um |", "| VTAIL height | 0.845 um |"))
     bad = check.check_spec(str(p))
@@ -200,7 +200,7 @@ def test_spec_table_row_off_fails(tmp_path):
 
 
 def test_spec_table_row_missing_fails(tmp_path):
-    text = open(os.path.join(ROOT, "docs", "spec.md")).read()
+    text = open(os.path.join(ROOT, "doc", "spec.md")).read()
     p = tmp_path / "spec.md"
     p.write_text("\n".join(l for l in text.splitlines() if not l.startswith("| rail band")))
     bad = check.check_spec(str(p))

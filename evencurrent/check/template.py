@@ -1,14 +1,14 @@
 """The project's template check (architecture, section 2).
 
     python -m evencurrent.check.template --lef build/views/lef/*.lef --gds build/gds/*.gds
-                                         [--spec docs/spec.md] [--kit ihp-sg13g2]
+                                         [--spec doc/spec.md] [--kit ihp-sg13g2]
 
 Reads each LEF macro and each GDS top cell and fails on: a height other than the template's,
 a width that is not a whole number of sites, a site other than ev_site, a Metal1 rail that is not
 full width and centred on its edge, a VTAIL or VBIAS Metal3 track off its height or width, a
 differential pin pair not on adjacent Metal2 tracks (true pin on k, _N pin on k + 1), a signal
 pin off the Metal2 track grid, and (GDS) Activ or pSD inside the rail band. Every number comes
-from evencurrent/template.py, which is also compared with docs/spec.md's template table.
+from evencurrent/template.py, which is also compared with doc/spec.md's template table.
 
 Exit status: 0 all pass, 1 a cell fails, 2 an input can't be read (missing, garbled or empty).
 """
@@ -315,7 +315,7 @@ def check_cell(c):
 
 
 def read_spec_table(path):
-    """The template table of docs/spec.md: {row name: value in um}."""
+    """The template table of doc/spec.md: {row name: value in um}."""
     if not os.path.isfile(path):
         raise EvError(f"{path}: no such file (the specification with the template table)")
     rows = {}
@@ -369,7 +369,7 @@ def main(argv=None):
                                  formatter_class=argparse.RawDescriptionHelpFormatter)
     ap.add_argument("--lef", nargs="*", default=[])
     ap.add_argument("--gds", nargs="*", default=[])
-    ap.add_argument("--spec", default=None, help="docs/spec.md, to compare its template table")
+    ap.add_argument("--spec", default=None, help="doc/spec.md, to compare its template table")
     ap.add_argument("--kit", default=T.KIT)
     a = ap.parse_args(argv)
     try:

@@ -45,4 +45,4 @@ In a script:
     benches/            ngspice decks of the specification's rows
     signoff/            evencurrent.toml, evencurrent.limits.toml (locked), pending
     tests/              unit tests; cases/ (inputs written here), faults/ (deliberate test bugs)
-    docs/               spec.md, review.md, ci.md;  doc/design_review.rst (second review)
+    doc/                spec.md, review.md, ci.md, design_review.rst (second review)

@@ -8,7 +8,7 @@ What is not met yet stands in `signoff/pending` with its reason.
 ## Template
 
 The row template of every cell (architecture, section 2). `evencurrent/template.py` holds these
-numbers and nothing else defines them; `python -m evencurrent.check.template --spec docs/spec.md`
+numbers and nothing else defines them; `python -m evencurrent.check.template --spec doc/spec.md`
 (run by `make`) fails if a row of this table and the module differ.
 
 | item | value | note |

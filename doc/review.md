@@ -13,7 +13,7 @@ The second review's cases (issue 6) are in `doc/design_review.rst`.
 | R5 | a one-site (0.48 um) cell broke Metal3 minimum area | the site is 0.96 um and every width a whole number of sites: the template check fails a width of 1.44 um (`tests/test_template_check.py::test_width_of_one_and_a_half_sites_fails`) and runs on every built LEF and GDS in `make`; signoff's drc and abutment pass on both cells | covered for the cells built; ev_fill not built |
 | R6 | the converters drew from the CML section's supply | not built: `plan:study:demonstrator` | open |
 | R7 | the toggle bound was out of reach at ss | not built: `plan:bench:toggle` | open |
-| R8 | CI would run 70 to 80 minutes | `docs/ci.md` records this landing's time by step; the full plan's estimate is `plan:doc:ci_full` | open until the plan is built |
+| R8 | CI would run 70 to 80 minutes | `doc/ci.md` records this landing's time by step; the full plan's estimate is `plan:doc:ci_full` | open until the plan is built |
 | R9 | kpex's Python 3.12 was unreachable on a fresh machine | not built: `plan:view:kpex` | open |
 | R10 | the kpex option rewrote the signed-off Liberty | not built: `plan:view:kpex`, `plan:view:liberty` | open |
 
