@@ -1,6 +1,4 @@
-# evencurrent: the build. `make` builds cells and views and runs the template check;
-# `make test` runs the unit tests, the build and `signoff run`, then prints signoff/pending.
-# Every target that runs Python depends on `setup`, which makes build/venv from PYTHON_EXE.
+# evencurrent build
 
 SHELL := /bin/bash
 .SHELLFLAGS := -eu -o pipefail -c
@@ -16,17 +14,20 @@ export PYTHONDONTWRITEBYTECODE := 1
 
 VIEW_DIRS := lef verilog spice
 
-.PHONY: all setup cells views update-views check-template unit signoff pending test clean
+.PHONY: all setup cells views update-views check-template unit signoff parametric pending test clean
 
 all: cells views check-template
 
 setup: $(VENV)/.ready
 
-$(VENV)/.ready: requirements.txt
+# the project itself goes in as an editable install, built with the venv's own setuptools
+$(VENV)/.ready: requirements.txt pyproject.toml
 	@test -x "$(PYTHON_EXE)" || { echo "make setup: no Python at PYTHON_EXE=$(PYTHON_EXE)"; exit 2; }
 	rm -rf $(VENV)
 	"$(PYTHON_EXE)" -m venv $(VENV)
 	$(PY) -m pip install --no-cache-dir --disable-pip-version-check -q -r requirements.txt
+	$(PY) -m pip install --no-cache-dir --disable-pip-version-check -q --no-deps \
+	  --no-build-isolation -e .
 	touch $@
 
 cells: setup
@@ -43,23 +44,31 @@ check-template: cells views
 	$(PY) -m evencurrent.check.template --lef build/views/lef/*.lef --gds build/gds/*.gds \
 	  --spec doc/spec.md
 
-unit: setup
+# some tests read the built cells
+unit: all
 	$(PY) -m pytest tests
 
 signoff: all
 	$(SIGNOFF) run signoff/evencurrent.toml
 
+# parametric variants of the Library through the kit's DRC and LVS and the LEF check
+parametric: setup
+	$(PY) tests/cases/parametric/variants.py
+	$(SIGNOFF) run tests/cases/parametric/parametric.toml --only drc,lvs,lef
+
 pending:
 	@echo "--- signoff/pending: what is open"
 	@cat signoff/pending
 
-# the steps one after another, each timed (doc/ci.md records a run's times)
+# the steps one after another, each timed
 test: setup
-	t0=$$(date +%s); $(MAKE) --no-print-directory unit; t1=$$(date +%s); \
-	$(MAKE) --no-print-directory all; t2=$$(date +%s); \
+	t0=$$(date +%s); $(MAKE) --no-print-directory all; t1=$$(date +%s); \
+	$(PY) -m pytest tests; t2=$$(date +%s); \
 	status=0; $(SIGNOFF) run signoff/evencurrent.toml || status=$$?; t3=$$(date +%s); \
+	$(MAKE) --no-print-directory parametric || status=1; t4=$$(date +%s); \
 	$(MAKE) --no-print-directory pending; \
-	echo "make test: unit tests $$((t1 - t0)) s, build $$((t2 - t1)) s, signoff run $$((t3 - t2)) s"; \
+	echo "make test: build $$((t1 - t0)) s, unit tests $$((t2 - t1)) s," \
+	  "signoff run $$((t3 - t2)) s, parametric variants $$((t4 - t3)) s"; \
 	exit $$status
 
 clean:

@@ -1,48 +1,57 @@
 * swing: ev_cml_inv_x1 in a chain at a 500 MHz square wave (spec rows swing_min, swing_max, delay_stretch)
-* Ideal differential sources drive stage 1 between vdd - 0.4 and vdd; stage 3 is measured, with stage 4
-* as its load (fan-out of one) and stage 5 loading stage 4. Figures (architecture, section 6):
-*   swing_min_v, swing_max_v: smallest and largest single-ended swing of Y and Y_N of stage 3, each taken
-*     on both edges as settled high minus settled low (levels averaged over the last 100 ps of each half period)
-*   delay_ps: stage 3's delay, zero crossing of its differential input to that of its output, mean of both edges
-* Bias: VTAIL is a fixed 0.74 V stand-in until ev_bias_rep exists (signoff/pending).
 .param period=2n
 vdd vdd 0 {vdd}
 vss vss 0 0
+* stand-in tail bias, a fixed 0.74 V at every corner
 vtail vtail 0 0.74
 vbias vbias 0 0
+
+* ideal differential drive of stage 1
 va a 0 pulse({vdd-0.4} {vdd} 0.1n 30p 30p {period/2-30p} {period})
 van an 0 pulse({vdd} {vdd-0.4} 0.1n 30p 30p {period/2-30p} {period})
+
+* stage 3 is measured; stage 4 loads it, stage 5 loads stage 4
 x1 a an y1 y1n vtail vbias vdd vss ev_cml_inv_x1
 x2 y1 y1n y2 y2n vtail vbias vdd vss ev_cml_inv_x1
 x3 y2 y2n y3 y3n vtail vbias vdd vss ev_cml_inv_x1
 x4 y3 y3n y4 y4n vtail vbias vdd vss ev_cml_inv_x1
 x5 y4 y4n y5 y5n vtail vbias vdd vss ev_cml_inv_x1
+
+* differential input and output of stage 3
 bdin din 0 v=v(y2)-v(y2n)
 bdout dout 0 v=v(y3)-v(y3n)
 .tran 1p 8.1n
 .control
 run
-* the input a rises at 0.1 ns + k * period and falls half a period later; stage 3 inverts a
-* (three inversions), so y3 is high in the windows ending at 6.1 and 8.1 ns and low in the one
-* ending at 7.1 ns; y3n is the opposite
+
+* settled levels, last 100 ps of each half period
+* Stage 3 inverts a, so y3 is high in the windows ending at 6.1 and 8.1 ns and y3n in the one
+* ending at 7.1 ns.
 meas tran y3_hi avg v(y3) from=6.0n to=6.1n
 meas tran y3_lo avg v(y3) from=7.0n to=7.1n
 meas tran y3_hi2 avg v(y3) from=8.0n to=8.1n
 meas tran yn_lo avg v(y3n) from=6.0n to=6.1n
 meas tran yn_hi avg v(y3n) from=7.0n to=7.1n
 meas tran yn_lo2 avg v(y3n) from=8.0n to=8.1n
+
+* single-ended swings, each edge
 let s_y_fall = y3_hi - y3_lo
 let s_y_rise = y3_hi2 - y3_lo
 let s_yn_rise = yn_hi - yn_lo
 let s_yn_fall = yn_hi - yn_lo2
+
+* least and greatest swing
 let swing_min_v = min(min(s_y_rise, s_y_fall), min(s_yn_fall, s_yn_rise))
 let swing_max_v = max(max(s_y_rise, s_y_fall), max(s_yn_fall, s_yn_rise))
-* a rises at 6.1 ns: din rises, dout falls; a falls at 7.1 ns: din falls, dout rises
+print swing_min_v swing_max_v
+
+* delay of stage 3, mean of both edges
+* a rises at 6.1 ns (din rises, dout falls) and falls at 7.1 ns
 meas tran t_in_r when v(din)=0 rise=1 from=6.1n
 meas tran t_out_f when v(dout)=0 fall=1 from=6.1n
 meas tran t_in_f when v(din)=0 fall=1 from=7.1n
 meas tran t_out_r when v(dout)=0 rise=1 from=7.1n
 let delay_ps = 1e12 * ((t_out_f - t_in_r) + (t_out_r - t_in_f)) / 2
-print swing_min_v swing_max_v delay_ps
+print delay_ps
 .endc
 .end

@@ -1,4 +1,4 @@
-"""evencurrent: current-mode logic cells, replica bias and terminations for IHP SG13G2."""
+"""evencurrent"""
 
 from .errors import EvError
 from .library import Library

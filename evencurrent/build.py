@@ -1,12 +1,4 @@
-"""`make cells` and `make views`:
-
-    python -m evencurrent.build cells [--out build/gds] [--batch central ...]
-    python -m evencurrent.build views [--out build/views]
-
-cells writes one GDS a batch (BATCH.gds); views writes lef/ (one file a cell and ev_site.lef),
-verilog/ and spice/ from the same cell descriptions. Every file is written through a temporary
-file and renamed, so a failure leaves nothing half-written.
-"""
+"""Cells and views"""
 
 import argparse
 import os
@@ -39,6 +31,8 @@ def spice_text(c):
 
 
 def build_views(out):
+    if os.path.exists(out) and not os.path.isdir(out):
+        raise EvError(f"can't write views into {out}: it is a file, not a folder")
     lib = library.Library()
     cells = [lib.cell(n) for b in library.BATCHES for n in library.BATCHES[b]]
     texts = {os.path.join("lef", "ev_site.lef"): lef.site_file(VIEWS_COMMAND)}
@@ -46,19 +40,27 @@ def build_views(out):
         texts[os.path.join("lef", c.name + ".lef")] = lef.file_text(c, VIEWS_COMMAND)
         texts[os.path.join("verilog", c.name + ".v")] = verilog.module(c, VIEWS_COMMAND)
         texts[os.path.join("spice", c.name + ".spice")] = spice_text(c)
-    for rel, text in texts.items():
-        path = os.path.join(out, rel)
-        os.makedirs(os.path.dirname(path), exist_ok=True)
-        library.write_text(path, text)
+    try:
+        for rel, text in texts.items():
+            path = os.path.join(out, rel)
+            os.makedirs(os.path.dirname(path), exist_ok=True)
+            library.write_text(path, text)
+    except OSError as e:
+        raise EvError(f"can't write views into {out}: {e}") from None
     return sorted(texts)
 
 
 def main(argv=None):
-    ap = argparse.ArgumentParser(prog="python -m evencurrent.build", description=__doc__,
-                                 formatter_class=argparse.RawDescriptionHelpFormatter)
+    ap = argparse.ArgumentParser(
+        prog="python -m evencurrent.build",
+        description="cells: one GDS a batch (OUT/BATCH.gds). views: OUT/lef/ (a file a cell and "
+                    "ev_site.lef), OUT/verilog/ and OUT/spice/, from the same cell descriptions. "
+                    "Every file is written through a temporary file and renamed.",
+        epilog="exit status: 0 written, 2 bad input (nothing written)")
     ap.add_argument("what", choices=("cells", "views"))
-    ap.add_argument("--out", default=None)
-    ap.add_argument("--batch", action="append", default=None)
+    ap.add_argument("--out", default=None, help="default build/gds (cells), build/views (views)")
+    ap.add_argument("--batch", action="append", default=None,
+                    help="a batch of cells, repeatable (default: all)")
     a = ap.parse_args(argv)
     try:
         if a.what == "cells":

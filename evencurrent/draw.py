@@ -1,8 +1,4 @@
-"""Drawing helpers shared by every cell: rails, bias tracks, pins, contacts, vias and devices.
-
-All coordinates given to these helpers are in micrometres; they are turned into database units
-(1 nm) here. Each helper draws on the kit's layers by name (kit.LAYERS).
-"""
+"""Drawing helpers"""
 
 import klayout.db as db
 
@@ -10,6 +6,8 @@ from . import kit, template
 from .template import to_dbu
 
 R = kit.RULES
+
+# every coordinate given to a helper is in um
 
 
 def rect(cell, layer_name, x0, y0, x1, y1):

@@ -1,5 +1,5 @@
-"""The project's error type: a clear message, and a non-zero exit from the command lines."""
+"""Errors"""
 
 
 class EvError(Exception):
-    """Bad input or a missing tool or file; the message names what is valid."""
+    """Bad input or a missing tool or file; the command lines exit 2 on it."""

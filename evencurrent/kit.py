@@ -1,4 +1,4 @@
-"""The process kit: PDK_ROOT, the kit's layers by name, and its SG13_dev device PCells."""
+"""Process kit"""
 
 import os
 import sys

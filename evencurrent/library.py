@@ -1,17 +1,8 @@
-"""Library: the evencurrent cells by family and by fixed variant, and their views.
-
-    lib = evencurrent.Library()
-    c = lib.cell('ev_cml_inv', tail_nf=2, load='rppd')   # one parametric cell
-    c.cell          # a klayout.db Cell, drawn
-    c.schematic     # SPICE subcircuit text
-    c.lef, c.verilog
-    c.write('out')  # GDS, SPICE, LEF and Verilog files into a folder
-
-Library() also registers an "evencurrent" PCell library with klayout.db, so that a KLayout
-layout can place the families as PCells.
-"""
+"""Cell library"""
 
 import os
+import shutil
+import tempfile
 
 import klayout.db as db
 
@@ -21,7 +12,7 @@ from .errors import EvError
 
 FAMILIES = {m.FAMILY: m for m in (cml_inv, term)}
 
-# batches of `make cells`: one GDS each (architecture, section 5)
+# one GDS a DRC batch
 BATCHES = {
     "central": ["ev_cml_inv_x1", "ev_cml_drv_x1", "ev_term"],
 }
@@ -40,6 +31,8 @@ def variants():
 
 def _number(default, v):
     """v as the type of default (an int parameter takes only whole numbers), or None."""
+    if isinstance(v, bool):
+        return None
     try:
         if isinstance(default, int):
             f = float(v)
@@ -112,19 +105,46 @@ class Cell:
         from .views import verilog
         return verilog.module(self)
 
-    def write(self, folder):
+    def files(self):
+        """{file name: writer(path)} of the cell's GDS, SPICE, LEF and Verilog."""
         from .views import lef, verilog
-        os.makedirs(folder, exist_ok=True)
-        out = db.Layout()
-        out.dbu = template.DBU
-        top = out.create_cell(self.name)
-        top.copy_tree(self.cell)
-        static_subcells(out, [top])
-        write_gds(out, os.path.join(folder, self.name + ".gds"))
-        write_text(os.path.join(folder, self.name + ".spice"), self.schematic)
-        write_text(os.path.join(folder, self.name + ".lef"),
-                   lef.HEADER + lef.site() + lef.macro(self) + "END LIBRARY\n")
-        write_text(os.path.join(folder, self.name + ".v"), verilog.module(self))
+        texts = {".spice": self.schematic,
+                 ".lef": lef.HEADER + lef.site() + lef.macro(self) + "END LIBRARY\n",
+                 ".v": verilog.module(self)}
+        out = {self.name + ".gds": lambda path: write_gds(standalone(self), path)}
+        for ext, text in texts.items():
+            out[self.name + ext] = lambda path, text=text: _write(path, text)
+        return out
+
+    def write(self, folder):
+        """Write the cell's files into folder: all of them, or none if one can't be written."""
+        files = self.files()
+        if os.path.exists(folder) and not os.path.isdir(folder):
+            raise EvError(f"can't write {self.name} into {folder}: it is a file, not a folder")
+        taken = [f for f in files if os.path.isdir(os.path.join(folder, f))]
+        if taken:
+            raise EvError(f"can't write {self.name} into {folder}: {', '.join(taken)} "
+                          f"is a folder there")
+        try:
+            os.makedirs(folder, exist_ok=True)
+            scratch = tempfile.mkdtemp(prefix=".evencurrent-", dir=folder)
+        except OSError as e:
+            raise EvError(f"can't write {self.name} into {folder}: {e.strerror}") from None
+        try:
+            for name, writer in files.items():
+                writer(os.path.join(scratch, name))
+            for name in files:
+                os.replace(os.path.join(scratch, name), os.path.join(folder, name))
+        except OSError as e:
+            raise EvError(f"can't write {self.name} into {folder}: {e}") from None
+        finally:
+            shutil.rmtree(scratch, ignore_errors=True)
+        return [os.path.join(folder, f) for f in files]
+
+
+def _write(path, text):
+    with open(path, "w") as f:
+        f.write(text)
 
 
 def write_atomic(path, writer):
@@ -148,38 +168,72 @@ def write_gds(layout, path):
 
 
 def write_text(path, text):
-    def w(tmp):
-        with open(tmp, "w") as f:
-            f.write(text)
-    write_atomic(path, w)
+    write_atomic(path, lambda tmp: _write(tmp, text))
 
 
-def static_subcells(layout, tops):
-    """Turn every PCell variant under each top cell into a static cell named under that top
-    cell's own prefix (TOP__nmos_0 ...), so that GDS files merge without two different sub-cells
-    sharing a name."""
-    for top in tops:
+def name_subcells(layout, tops):
+    """Give every cell under each top cell a name from its top cell, its PCell or cell name and
+    its place (TOP__nmos_0, TOP__nmos_1, ...), so that GDS files merge without two sub-cells
+    sharing a name. The variants of one PCell are numbered by their lowest, then leftmost,
+    instance, never by what else the session drew."""
+    done = set()
+
+    def visit(parent, prefix):
+        first = {}
+        for inst in parent.each_inst():
+            d = inst.trans.disp
+            first[inst.cell_index] = min(first.get(inst.cell_index, (d.y, d.x)), (d.y, d.x))
         count = {}
-        done = {}
-        for inst in list(top.each_inst()):
-            ci = inst.cell_index
-            if ci not in done:
-                static = layout.convert_cell_to_static(ci) if layout.cell(ci).is_proxy() else ci
-                base = layout.cell(ci).basic_name().split("$")[0] if layout.cell(ci).is_proxy() \
-                    else layout.cell(ci).name
-                n = count.get(base, 0)
-                count[base] = n + 1
-                layout.rename_cell(static, f"{top.name}__{base}_{n}")
-                done[ci] = static
-            inst.cell_index = done[ci]
-    # drop what no top cell uses any more
-    used = set()
+        for ci in sorted(first, key=lambda c: (first[c], layout.cell(c).bbox().width(),
+                                               layout.cell(c).bbox().height())):
+            if ci in done:
+                continue
+            done.add(ci)
+            child = layout.cell(ci)
+            base = child.name.split("$")[0]
+            n = count.get(base, 0)
+            count[base] = n + 1
+            layout.rename_cell(ci, f"{prefix}__{base}_{n}")
+            visit(child, child.name)
+
     for top in tops:
-        used.add(top.cell_index())
-        used.update(top.called_cells())
-    for c in list(layout.each_cell()):
-        if c.cell_index() not in used:
-            layout.delete_cell(c.cell_index())
+        visit(top, top.name)
+
+
+def ordered(layout):
+    """A copy of layout with its layers, cells and instances in sorted order, so that the same
+    drawing gives the same bytes whatever the session drew before it."""
+    out = db.Layout()
+    out.dbu = layout.dbu
+    infos = sorted((layout.get_info(li).layer, layout.get_info(li).datatype, li)
+                   for li in layout.layer_indexes())
+    layers = [(li, out.layer(layer, datatype)) for layer, datatype, li in infos]
+    names = sorted(c.name for c in layout.each_cell())
+    for name in names:
+        out.create_cell(name)
+    for name in names:
+        src = layout.cell(name)
+        dst = out.cell(name)
+        for li, lo in layers:
+            dst.shapes(lo).insert(src.shapes(li))
+        insts = []
+        for inst in src.each_inst():
+            ca = inst.cell_inst.dup()
+            ca.cell_index = out.cell(layout.cell(inst.cell_index).name).cell_index()
+            insts.append((layout.cell(inst.cell_index).name, str(ca.trans), ca))
+        for _, _, ca in sorted(insts, key=lambda t: t[:2]):
+            dst.insert(ca)
+    return out
+
+
+def standalone(c):
+    """A layout of one cell and its sub-cells, named as in its batch's GDS."""
+    out = db.Layout()
+    out.dbu = template.DBU
+    top = out.create_cell(c.name)
+    top.copy_tree(c.cell)
+    name_subcells(out, [top])
+    return ordered(out)
 
 
 class Library:
@@ -215,7 +269,14 @@ def write_batch(batch, path):
         t = out.create_cell(c.name)
         t.copy_tree(c.cell)
         tops.append(t)
-    static_subcells(out, tops)
-    os.makedirs(os.path.dirname(path) or ".", exist_ok=True)
-    write_gds(out, path)
+    name_subcells(out, tops)
+    out = ordered(out)
+    folder = os.path.dirname(path) or "."
+    if os.path.exists(folder) and not os.path.isdir(folder):
+        raise EvError(f"can't write {path}: {folder} is a file, not a folder")
+    try:
+        os.makedirs(folder, exist_ok=True)
+        write_gds(out, path)
+    except OSError as e:
+        raise EvError(f"can't write {path}: {e}") from None
     return [c.name for c in cells]

@@ -1,5 +1,4 @@
-"""The "evencurrent" PCell library for klayout.db: one PCell a family, drawn by the family's
-own layout(cell, p), the same function that `make cells` uses."""
+"""KLayout PCell library"""
 
 import klayout.db as db
 
@@ -34,6 +33,8 @@ def _declaration(mod):
 
 
 class EvenCurrentLibrary(db.Library):
+    """One PCell a family, drawn by the family's own layout(cell, p), as `make cells` draws it."""
+
     def __init__(self):
         super().__init__()
         self.description = "evencurrent current-mode logic cells for IHP SG13G2"

@@ -1,35 +1,47 @@
-"""The benches' own measurements (the .control blocks of benches/*.sp), run on ideal waveforms
-whose figures follow from the waveforms' definitions in each test: unequal values in both
-orders, and a missing edge that must leave no figure."""
+"""Bench measurements on ideal waveforms"""
 
 import os
+import re
 
 import pytest
 
 from conftest import ROOT, control_block, ngspice
 
 T0 = 6.1e-9          # a rises here in the benches (0.1 ns + 3 periods of 2 ns)
+SWINGS = (0.36, 0.38, 0.40, 0.42)
 
 
 def pwl(points):
     return "pwl(" + " ".join(f"{t:.6e} {v:.6f}" for t, v in points) + ")"
 
 
-def square(lo, hi, first_high, t_edges, ramp=20e-12, hi2=None):
-    """A waveform between lo and hi that changes at each time of t_edges, starting high if
-    first_high; hi2 replaces hi after the last edge (a level that differs edge to edge)."""
-    pts = [(0.0, hi if first_high else lo)]
-    level = first_high
-    for i, t in enumerate(t_edges):
-        start = hi if level else lo
-        level = not level
-        end = hi if level else lo
-        if hi2 is not None and level and i == len(t_edges) - 1:
-            end = hi2
-        pts += [(t, start), (t + ramp, end)]
-    pts.append((9e-9, pts[-1][1]))
+def steps(levels, t_edges, ramp=20e-12):
+    """A waveform that holds levels[0], then ramps to levels[k] at t_edges[k - 1]."""
+    pts = [(0.0, levels[0])]
+    for t, before, after in zip(t_edges, levels, levels[1:]):
+        pts += [(t, before), (t + ramp, after)]
+    pts.append((9e-9, levels[-1]))
     return pwl(pts)
 
+
+def rotations(names):
+    """Each cyclic rotation of SWINGS over names, so that each name is once the unique least
+    and once the unique greatest swing; ids name the least and the greatest."""
+    cases = []
+    for k in range(len(names)):
+        swing = {n: SWINGS[(i + k) % len(SWINGS)] for i, n in enumerate(names)}
+        least = min(swing, key=swing.get)
+        greatest = max(swing, key=swing.get)
+        cases.append(pytest.param(swing, id=f"least_{least}-greatest_{greatest}"))
+    return cases
+
+
+def failed_measures(out):
+    """Names of the measures that ngspice reports as failed."""
+    return re.findall(r"^\s*meas\s+tran\s+(\w+)\s.*failed!\s*$", out, re.M)
+
+
+# ---- swing: stage 3 of the chain
 
 def swing_deck(y3, y3n, y2, y2n):
     return "\n".join([
@@ -42,29 +54,20 @@ def swing_deck(y3, y3n, y2, y2n):
 def inputs(delay=100e-12):
     # stage 2 follows a: rises after T0, falls after T0 + 1 ns
     e = [T0 + delay, T0 + 1e-9 + delay]
-    return square(0.8, 1.2, False, e), square(0.8, 1.2, True, e)
+    return steps([0.8, 1.2, 0.8], e), steps([1.2, 0.8, 1.2], e)
 
 
-@pytest.mark.parametrize("sy,syn", [(0.40, 0.35), (0.35, 0.40)])
-def test_swing_takes_the_least_and_the_greatest_of_y_and_y_n(tmp_path, sy, syn):
+@pytest.mark.parametrize("swing", rotations(["y_fall", "y_rise", "yn_rise", "yn_fall"]))
+def test_swing_takes_the_least_and_the_greatest_of_four_edges(tmp_path, swing):
+    # y3 falls after T0 and rises 1 ns later, y3n the opposite; y3 keeps one low level and
+    # y3n one high level, so each other level sets one edge's swing alone
     e = [T0 + 130e-12, T0 + 1e-9 + 130e-12]
-    y3 = square(1.2 - sy, 1.2, True, e)
-    y3n = square(1.2 - syn, 1.2, False, e)
+    low, high = 1.2 - max(SWINGS), 1.2
+    y3 = steps([low + swing["y_fall"], low, low + swing["y_rise"]], e)
+    y3n = steps([high - swing["yn_rise"], high, high - swing["yn_fall"]], e)
     fig, out = ngspice(swing_deck(y3, y3n, *inputs()), str(tmp_path))
-    assert fig["swing_min_v"][0] == pytest.approx(0.35, abs=1e-3), out
-    assert fig["swing_max_v"][0] == pytest.approx(0.40, abs=1e-3), out
-
-
-@pytest.mark.parametrize("first,second", [(1.20, 1.15), (1.15, 1.20)])
-def test_swing_takes_each_edge(tmp_path, first, second):
-    # y3's high level differs before its fall (window ending 6.1 ns) and after its rise
-    # (window ending 8.1 ns): the least swing is 1.15 - 0.8 whichever edge has it
-    e = [T0 + 130e-12, T0 + 1e-9 + 130e-12]
-    y3 = square(0.8, first, True, e, hi2=second)
-    y3n = square(0.8, 1.2, False, e)
-    fig, out = ngspice(swing_deck(y3, y3n, *inputs()), str(tmp_path))
-    assert fig["swing_min_v"][0] == pytest.approx(0.35, abs=1e-3), out
-    assert fig["swing_max_v"][0] == pytest.approx(0.40, abs=1e-3), out
+    assert fig["swing_min_v"][0] == pytest.approx(min(SWINGS), abs=1e-3), out
+    assert fig["swing_max_v"][0] == pytest.approx(max(SWINGS), abs=1e-3), out
 
 
 def test_delay_is_the_mean_of_both_edges(tmp_path):
@@ -79,14 +82,21 @@ def test_delay_is_the_mean_of_both_edges(tmp_path):
 
 
 def test_missing_output_edge_leaves_no_delay(tmp_path):
-    e = [T0 + 130e-12]            # y3 falls and never rises again
-    y3 = square(0.8, 1.2, True, e)
-    y3n = square(0.8, 1.2, False, e)
+    # y3 falls and never rises again: only t_out_r lacks its edge, and the swings still print
+    e = [T0 + 130e-12]
+    y3 = steps([1.2, 0.8], e)
+    y3n = steps([0.8, 1.2], e)
     fig, out = ngspice(swing_deck(y3, y3n, *inputs()), str(tmp_path))
-    assert "delay_ps" not in fig
+    assert failed_measures(out) == ["t_out_r"], out
+    assert "t_out_r" not in fig, out
+    assert fig["t_in_r"][0] == pytest.approx(T0 + 110e-12, abs=1e-12), out
+    assert fig["t_out_f"][0] == pytest.approx(T0 + 140e-12, abs=1e-12), out
+    assert fig["t_in_f"][0] == pytest.approx(T0 + 1e-9 + 110e-12, abs=1e-12), out
+    assert "delay_ps" not in fig, out
+    assert fig["swing_max_v"][0] == pytest.approx(0.4, abs=1e-3), out
 
 
-# ---- term: ideal resistors stand in for the cells
+# ---- term: resistors for the cells
 
 def term_deck(r_a, r_an, r_load):
     with open(os.path.join(ROOT, "benches", "term.sp")) as f:
@@ -116,10 +126,14 @@ def term_swing_deck(y2, y2n):
                       ".end", ""])
 
 
-@pytest.mark.parametrize("sy,syn", [(0.30, 0.25), (0.25, 0.30)])
-def test_term_swing_takes_the_least_and_the_greatest(tmp_path, sy, syn):
+@pytest.mark.parametrize("swing", rotations(["y_rise", "y_fall", "yn_fall", "yn_rise"]))
+def test_term_swing_takes_the_least_and_the_greatest_of_four_edges(tmp_path, swing):
+    # y2 rises after T0 and falls 1 ns later, y2n the opposite; y2 keeps one high level and
+    # y2n one low level, so each other level sets one edge's swing alone
     e = [T0 + 100e-12, T0 + 1e-9 + 100e-12]
-    fig, out = ngspice(term_swing_deck(square(1.2 - sy, 1.2, False, e),
-                                       square(1.2 - syn, 1.2, True, e)), str(tmp_path))
-    assert fig["swing_min_v"][0] == pytest.approx(0.25, abs=1e-3), out
-    assert fig["swing_max_v"][0] == pytest.approx(0.30, abs=1e-3), out
+    low, high = 1.2 - max(SWINGS), 1.2
+    y2 = steps([high - swing["y_rise"], high, high - swing["y_fall"]], e)
+    y2n = steps([low + swing["yn_fall"], low, low + swing["yn_rise"]], e)
+    fig, out = ngspice(term_swing_deck(y2, y2n), str(tmp_path))
+    assert fig["swing_min_v"][0] == pytest.approx(min(SWINGS), abs=1e-3), out
+    assert fig["swing_max_v"][0] == pytest.approx(max(SWINGS), abs=1e-3), out

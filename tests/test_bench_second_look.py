@@ -1,8 +1,8 @@
-"""A second look at each figure the benches report (signoff runs the decks but does not
-measure their figures another way): the schematic-level cells at tt, each figure against a
-hand calculation or a second simulation, tight enough to catch a factor of 2 or a swapped edge."""
+"""Second look at the bench figures"""
 
 import os
+import shutil
+import subprocess
 
 import pytest
 
@@ -12,12 +12,16 @@ TT = "\n".join([".lib cornerMOSlv.lib mos_tt", ".lib cornerRES.lib res_typ", ".t
                 ".param vdd=1.2", ""])
 
 
-def deck(lib, bench, extra=""):
+def deck(lib, bench, cells=None):
+    """The bench with the tt header and the cells spliced in after its title line; cells:
+    subcircuit text in place of the three schematics."""
     with open(os.path.join(ROOT, "benches", bench)) as f:
         text = f.read()
     title, rest = text.split("\n", 1)
-    cells = "".join(lib.cell(n).schematic for n in ("ev_cml_inv_x1", "ev_cml_drv_x1", "ev_term"))
-    return title + "\n" + TT + cells + extra + rest
+    if cells is None:
+        cells = "".join(lib.cell(n).schematic
+                        for n in ("ev_cml_inv_x1", "ev_cml_drv_x1", "ev_term"))
+    return title + "\n" + TT + cells + rest
 
 
 @pytest.fixture(scope="module")
@@ -79,26 +83,104 @@ def test_swing_is_the_tail_current_times_the_load(lib, swing, tmp_path):
     assert swing[0]["swing_min_v"][0] == pytest.approx(hand, rel=0.05)
 
 
-def test_delay_agrees_with_single_ended_crossings(lib, tmp_path):
-    """Second measurement of the same run: stage 3's delay from single-ended crossings at each
-    signal's mid-swing, both edges, against the bench's differential crossings."""
-    extra = "\n".join([
-        ".control", "run",
-        "meas tran hi2 max v(y2) from=6n to=8.1n", "meas tran lo2 min v(y2) from=6n to=8.1n",
-        "meas tran hi3 max v(y3) from=6n to=8.1n", "meas tran lo3 min v(y3) from=6n to=8.1n",
-        "let m2 = (hi2 + lo2) / 2", "let m3 = (hi3 + lo3) / 2",
-        "meas tran a1 when v(y2)=m2 rise=1 from=6.1n", "meas tran b1 when v(y3)=m3 fall=1 from=6.1n",
-        "meas tran a2 when v(y2)=m2 fall=1 from=7.1n", "meas tran b2 when v(y3)=m3 rise=1 from=7.1n",
-        "let se_delay_ps = 1e12 * ((b1 - a1) + (b2 - a2)) / 2", "print se_delay_ps",
-        ".endc", ""])
-    text = deck(lib, "swing.sp")
-    a = text.index(".control")
-    b = text.index(".endc") + len(".endc")
-    fig_b, out_b = ngspice(text, str(tmp_path / "bench"))
-    fig_s, out_s = ngspice(text[:a] + extra + text[b:], str(tmp_path / "se"))
-    d = fig_b["delay_ps"][0]
-    assert 10 < d < 200, out_b
-    assert fig_s["se_delay_ps"][0] == pytest.approx(d, rel=0.10), out_s
+@pytest.fixture(scope="module")
+def extracted_x1(tmp_path_factory):
+    """Magic's flat netlist of ev_cml_inv_x1, as signoff extracts it from the built GDS."""
+    for path in ("build/gds/central.gds", "build/views/spice/ev_cml_inv_x1.spice"):
+        if not os.path.exists(os.path.join(ROOT, path)):
+            pytest.fail(f"{path} is missing: run `make all` before this test")
+    if shutil.which("signoff") is None:
+        pytest.fail("no `signoff` command on PATH: the extracted netlist cannot be made")
+    folder = tmp_path_factory.mktemp("extracted")
+    p = subprocess.run(["signoff", "extract", "signoff/evencurrent.toml", "ev_cml_inv_x1",
+                        "--to", str(folder / "net"), "--out", str(folder / "log")],
+                       cwd=ROOT, capture_output=True, text=True, timeout=300)
+    if p.returncode != 0:
+        pytest.fail("signoff extract failed:\n" + p.stdout + p.stderr)
+    with open(folder / "net" / "ev_cml_inv_x1.spice") as f:
+        return f.read()
+
+
+def wiring_c(netlist, net):
+    """Sum of Magic's wiring capacitors (Cw...) with an end on the net."""
+    total = 0.0
+    for line in netlist.splitlines():
+        fields = line.split()
+        if fields and fields[0].startswith("Cw") and net in fields[1:3]:
+            total += float(fields[3])
+    return total
+
+
+def input_c(netlist, swing, folder):
+    """Large-signal input capacitance of A and A_N of the extracted cell."""
+    # charge into A and A_N as they step oppositely by the swing, over the swing
+    lines = ["* input charge", TT, netlist, f".param sw={swing}",
+             "vdd vdd 0 {vdd}", "vtail vtail 0 0.74",
+             "va a 0 pulse({vdd-sw} {vdd} 0.1n 30p 30p 10n 20n)",
+             "van an 0 pulse({vdd} {vdd-sw} 0.1n 30p 30p 10n 20n)",
+             "x1 a an y yn vtail 0 vdd 0 ev_cml_inv_x1", ".tran 1p 2n", ".control", "run",
+             "meas tran q_a integ i(va) from=0.05n to=2n",
+             "meas tran q_an integ i(van) from=0.05n to=2n",
+             "print q_a q_an", ".endc", ".end", ""]
+    fig, out = ngspice("\n".join(lines), folder)
+    assert "q_a" in fig and "q_an" in fig, out
+
+    # ngspice counts a source's current into its plus node: rising A draws -q_a, falling A_N
+    # returns q_an
+    return -fig["q_a"][0] / swing, fig["q_an"][0] / swing
+
+
+@pytest.fixture(scope="module")
+def extracted_delay(lib, extracted_x1, tmp_path_factory):
+    """Stage 3's delay on the extracted netlist at tt, the hand load resistance R, and C, the
+    mean over Y and Y_N of a net's wiring capacitance plus the next stage's input."""
+    folder = tmp_path_factory.mktemp("delay")
+    fig, out = ngspice(deck(lib, "swing.sp", cells=extracted_x1), str(folder / "bench"))
+    d = fig["delay_ps"][0]
+    assert 30 < d < 70, out
+    swing = (fig["swing_min_v"][0] + fig["swing_max_v"][0]) / 2
+
+    # add the driven input to each output's wiring
+    c_wire_y = wiring_c(extracted_x1, "Y")
+    c_wire_yn = wiring_c(extracted_x1, "Y_N")
+    assert c_wire_y > 0 and c_wire_yn > 0, "no Cw capacitor on Y or Y_N in the netlist"
+    c_in_a, c_in_an = input_c(extracted_x1, swing, str(folder / "input"))
+    c_y = c_wire_y + c_in_a
+    c_yn = c_wire_yn + c_in_an
+
+    r = r_load_hand(lib.cell("ev_cml_inv_x1").params)
+    c = (c_y + c_yn) / 2
+    print(f"\nextracted x1, tt: delay {d:.1f} ps, R {r:.0f} ohm, "
+          f"C_Y {c_y * 1e15:.2f} fF (wiring {c_wire_y * 1e15:.2f}, input A {c_in_a * 1e15:.2f}), "
+          f"C_Y_N {c_yn * 1e15:.2f} fF (wiring {c_wire_yn * 1e15:.2f}, "
+          f"input A_N {c_in_an * 1e15:.2f}), R C {r * c * 1e12:.1f} ps")
+    return fig, r, c
+
+
+@pytest.mark.xfail(strict=True, reason="listed miss: 0.69 R C is a step's delay, and stage 3 of "
+                   "the chain is driven by an edge as slow as its own (signoff/pending)")
+def test_extracted_delay_is_0p69_rc(extracted_delay):
+    """Hand calculation: the delay of one RC node driven by a step, 0.69 R C."""
+    fig, r, c = extracted_delay
+    assert fig["delay_ps"][0] == pytest.approx(0.69 * r * c * 1e12, rel=0.20)
+
+
+def test_extracted_delay_is_the_chain_rc(extracted_delay):
+    """Hand calculation: in a chain of equal RC stages each stage adds its time constant R C to
+    the 50% crossing (the median of n cascaded poles grows by 0.996 R C from n = 2 to 3)."""
+    fig, r, c = extracted_delay
+    d = fig["delay_ps"][0]
+    hand = r * c * 1e12
+    assert d == pytest.approx(hand, rel=0.20)
+
+    # refuse a factor of 2 and an output edge of the wrong polarity
+    assert d != pytest.approx(2 * hand, rel=0.20)
+    assert d != pytest.approx(hand / 2, rel=0.20)
+    t_in_r, t_out_f, t_in_f, t_out_r = (fig[n][0]
+                                        for n in ("t_in_r", "t_out_f", "t_in_f", "t_out_r"))
+    period = 2 * (t_in_f - t_in_r)
+    swapped = 1e12 * ((t_out_r - t_in_r) + (t_out_f + period - t_in_f)) / 2
+    assert swapped != pytest.approx(hand, rel=0.20)
 
 
 def test_term_load_is_the_hand_resistance(lib, tmp_path):

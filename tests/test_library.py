@@ -1,8 +1,12 @@
-"""The Library API and the build command line: good calls and bad input."""
+"""Library API and build command line"""
 
 import hashlib
 import os
+import shutil
+import subprocess
+import sys
 
+import klayout.db as db
 import pytest
 
 from conftest import ROOT, run_module
@@ -59,6 +63,8 @@ def test_spice_ports_follow_the_lef_pin_order(lib):
     ("ev_cml_inv", {"load_l": 0.99}, "load_l=0.99 is out of range"),
     ("ev_cml_inv", {"tail_nf": "two"}, "is not a int"),
     ("ev_cml_inv", {"tail_nf": 1.5}, "is not a int"),
+    ("ev_cml_inv", {"tail_nf": True}, "is not a int"),
+    ("ev_cml_inv", {"load_l": False}, "is not a float"),
     ("ev_cml_inv", {"load": "rhigh"}, "load='rhigh' is not one of rppd"),
     ("ev_cml_inv", {"tail_W": 1.0}, "unknown parameter 'tail_W'"),
     ("ev_cml_inv", {"load_segs": 4}, "load_segs must be odd"),
@@ -169,3 +175,131 @@ def test_registered_pcell_library_draws_the_same_cell(lib):
     drawn = lib.cell("ev_cml_inv", tail_nf=2)
     assert pc.bbox().width() == T.to_dbu(drawn.width)
     assert pc.bbox().height() == drawn.cell.bbox().height()
+
+
+# ---- sub-cell names and reproducible GDS
+
+def cells_of(path):
+    """{cell name: {layer: sorted polygons}} of a GDS file, and its top cells."""
+    ly = db.Layout()
+    ly.read(path)
+    out = {}
+    for c in ly.each_cell():
+        shapes = {}
+        for li in ly.layer_indexes():
+            polys = sorted(str(p) for p in db.Region(c.shapes(li)).each())
+            if polys:
+                shapes[str(ly.get_info(li))] = polys
+        insts = sorted(f"{ly.cell(i.cell_index).name} {i.trans}" for i in c.each_inst())
+        out[c.name] = (shapes, insts)
+    return out, [ly.cell(t).name for t in ly.each_top_cell()]
+
+
+def test_sub_cells_are_named_by_cell_pcell_and_place(tmp_path):
+    code, out = run_module(["evencurrent.build", "cells", "--out", str(tmp_path)])
+    assert code == 0, out
+    cells, tops = cells_of(str(tmp_path / "central.gds"))
+    assert sorted(tops) == sorted(library.BATCHES["central"])
+    for name in cells:
+        assert "$" not in name, name
+        assert name in tops or name.split("__")[0] in tops, name
+    assert "ev_cml_inv_x1__nmos_0" in cells and "ev_cml_inv_x1__nmos_1" in cells
+
+
+def test_cell_alone_equals_the_cell_in_its_batch(lib, tmp_path):
+    code, out = run_module(["evencurrent.build", "cells", "--out", str(tmp_path / "batch")])
+    assert code == 0, out
+    batch, _ = cells_of(str(tmp_path / "batch" / "central.gds"))
+    for name in library.BATCHES["central"]:
+        # drawn after every other cell of this session, and written alone
+        c = lib.cell(name)
+        c.write(str(tmp_path / name))
+        alone, tops = cells_of(str(tmp_path / name / (name + ".gds")))
+        assert tops == [name]
+        assert alone == {k: v for k, v in batch.items() if k == name or k.startswith(name + "__")}
+
+
+def test_same_drawing_gives_the_same_bytes(lib, tmp_path):
+    # one process draws the cell first, this one has drawn many cells before it
+    script = ("import sys, evencurrent; "
+              "evencurrent.Library().cell('ev_cml_drv_x1').write(sys.argv[1])")
+    p = subprocess.run([sys.executable, "-c", script, str(tmp_path / "first")],
+                       env=dict(os.environ, PYTHONPATH=ROOT), capture_output=True, text=True)
+    assert p.returncode == 0, p.stderr
+    lib.cell("ev_term")
+    lib.cell("ev_cml_drv_x1").write(str(tmp_path / "later"))
+    for ext in (".gds", ".spice", ".lef", ".v"):
+        first = (tmp_path / "first" / ("ev_cml_drv_x1" + ext)).read_bytes()
+        later = (tmp_path / "later" / ("ev_cml_drv_x1" + ext)).read_bytes()
+        assert first == later, ext
+
+
+# ---- writing a cell's files: all or nothing
+
+def test_write_into_a_file_fails_and_writes_nothing(lib, tmp_path):
+    afile = tmp_path / "afile"
+    afile.write_text("keep")
+    with pytest.raises(EvError, match="is a file, not a folder"):
+        lib.cell("ev_term").write(str(afile))
+    assert afile.read_text() == "keep" and sorted(os.listdir(tmp_path)) == ["afile"]
+
+
+def test_write_where_one_target_is_a_folder_writes_nothing(lib, tmp_path):
+    (tmp_path / "ev_term.lef").mkdir()
+    with pytest.raises(EvError, match="ev_term.lef is a folder there"):
+        lib.cell("ev_term").write(str(tmp_path))
+    assert sorted(os.listdir(tmp_path)) == ["ev_term.lef"]
+
+
+def test_write_replaces_an_older_set(lib, tmp_path):
+    (tmp_path / "ev_term.lef").write_text("old")
+    written = lib.cell("ev_term").write(str(tmp_path))
+    assert sorted(os.path.basename(f) for f in written) == sorted(os.listdir(tmp_path))
+    assert (tmp_path / "ev_term.lef").read_text().startswith("VERSION")
+
+
+@pytest.mark.parametrize("what", ["cells", "views"])
+def test_build_into_a_file_fails_and_writes_nothing(tmp_path, what):
+    afile = tmp_path / "afile"
+    afile.write_text("keep")
+    code, out = run_module(["evencurrent.build", what, "--out", str(afile)])
+    assert code == 2 and "is a file, not a folder" in out and "Traceback" not in out, out
+    assert afile.read_text() == "keep"
+    code, out = run_module(["evencurrent.build", what, "--out", str(afile / "sub")])
+    assert code == 2 and "Traceback" not in out, out
+
+
+# ---- the package outside the repository
+
+def test_installed_package_works_outside_the_repository(tmp_path):
+    # a copy of the sources only, installed as `pip install .` would, and used from elsewhere
+    src = tmp_path / "src"
+    src.mkdir()
+    shutil.copy(os.path.join(ROOT, "pyproject.toml"), src)
+    shutil.copytree(os.path.join(ROOT, "evencurrent"), src / "evencurrent",
+                    ignore=shutil.ignore_patterns("__pycache__"))
+    site = tmp_path / "site"
+    p = subprocess.run([sys.executable, "-m", "pip", "install", "-q", "--disable-pip-version-check",
+                        "--no-deps", "--no-build-isolation", "--target", str(site), str(src)],
+                       cwd=str(tmp_path), capture_output=True, text=True, timeout=300)
+    assert p.returncode == 0, p.stdout + p.stderr
+    script = ("import evencurrent; c = evencurrent.Library().cell('ev_term'); "
+              "print(evencurrent.__file__); print(len(c.write('out')))")
+    env = {k: v for k, v in os.environ.items() if k != "PYTHONPATH"}
+    env["PYTHONPATH"] = str(site)
+    p = subprocess.run([sys.executable, "-c", script], cwd=str(tmp_path), env=env,
+                       capture_output=True, text=True, timeout=300)
+    assert p.returncode == 0, p.stderr
+    where, count = p.stdout.split()
+    assert where.startswith(str(site)) and count == "4"
+    assert sorted(os.listdir(tmp_path / "out")) == ["ev_term.gds", "ev_term.lef", "ev_term.spice",
+                                                    "ev_term.v"]
+
+
+def test_make_setup_installs_the_project(tmp_path):
+    # build/venv's Python finds the package with no PYTHONPATH, from any folder
+    env = {k: v for k, v in os.environ.items() if k != "PYTHONPATH"}
+    p = subprocess.run([sys.executable, "-c", "import evencurrent; print(evencurrent.__file__)"],
+                       cwd=str(tmp_path), env=env, capture_output=True, text=True, timeout=60)
+    assert p.returncode == 0, p.stderr
+    assert p.stdout.strip() == os.path.join(ROOT, "evencurrent", "__init__.py")

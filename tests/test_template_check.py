@@ -1,4 +1,4 @@
-"""The template check: cases just past each limit, missing and garbled input, a wrong kit."""
+"""Template check tests"""
 
 import os
 
@@ -6,6 +6,7 @@ import klayout.db as db
 import pytest
 
 from conftest import CASES, ROOT, run_module
+from evencurrent import kit
 from evencurrent import template as T
 from evencurrent.check import template as check
 from evencurrent.errors import EvError
@@ -13,12 +14,16 @@ from evencurrent.errors import EvError
 CASE = os.path.join(CASES, "template", "ev_case_x1.lef")
 SITE = os.path.join(CASES, "template", "ev_site.lef")
 
+# one unknown pin, D, on Metal2 track 2
+PIN_D = ("  PIN D\n    DIRECTION INPUT ;\n    USE SIGNAL ;\n    PORT\n      LAYER Metal2 ;\n"
+         "        RECT 1.1 2 1.3 3 ;\n    END\n  END D\n")
 
-def case(tmp_path, old=None, new=None, name="case.lef"):
-    with open(CASE) as f:
+
+def case(tmp_path, old=None, new=None, name="case.lef", source=CASE, count=1):
+    with open(source) as f:
         text = f.read()
     if old is not None:
-        assert text.count(old) == 1, old
+        assert text.count(old) == count, old
         text = text.replace(old, new)
     path = tmp_path / name
     path.write_text(text)
@@ -36,49 +41,56 @@ def test_good_case_and_site_pass():
     assert bad == []
 
 
+# each case 1 nm past its limit where the limit is a length
 @pytest.mark.parametrize("old,new,word", [
-    # VTAIL 5 nm above its height, and 5 nm below
-    ("RECT 0 0.74 1.92 0.94", "RECT 0 0.745 1.92 0.945", "VTAIL on Metal3"),
-    ("RECT 0 0.74 1.92 0.94", "RECT 0 0.735 1.92 0.935", "VTAIL on Metal3"),
-    # VTAIL 5 nm too wide (0.205 high)
-    ("RECT 0 0.74 1.92 0.94", "RECT 0 0.7375 1.92 0.9425", "VTAIL on Metal3"),
-    # VBIAS 5 nm off
-    ("RECT 0 6.62 1.92 6.82", "RECT 0 6.625 1.92 6.825", "VBIAS on Metal3"),
-    # VTAIL short of the right side by 5 nm
-    ("RECT 0 0.74 1.92 0.94", "RECT 0 0.74 1.915 0.94", "VTAIL on Metal3"),
-    # rails: VDD 5 nm low; VSS 5 nm narrower
-    ("RECT 0 7.34 1.92 7.78", "RECT 0 7.335 1.92 7.775", "VDD on Metal1"),
-    ("RECT 0 -0.22 1.92 0.22", "RECT 0 -0.2175 1.92 0.2175", "VSS on Metal1"),
-    # height 5 nm over
-    ("SIZE 1.92 BY 7.56", "SIZE 1.92 BY 7.565", "height 7.565"),
+    # VTAIL 1 nm above its height, and 1 nm below
+    ("RECT 0 0.74 1.92 0.94", "RECT 0 0.741 1.92 0.941", "VTAIL on Metal3 is"),
+    ("RECT 0 0.74 1.92 0.94", "RECT 0 0.739 1.92 0.939", "VTAIL on Metal3 is"),
+    # VTAIL 1 nm too wide (0.201 high)
+    ("RECT 0 0.74 1.92 0.94", "RECT 0 0.7395 1.92 0.9405", "VTAIL on Metal3 is"),
+    # VBIAS 1 nm off
+    ("RECT 0 6.62 1.92 6.82", "RECT 0 6.621 1.92 6.821", "VBIAS on Metal3 is"),
+    # VTAIL 1 nm short of the right side
+    ("RECT 0 0.74 1.92 0.94", "RECT 0 0.74 1.919 0.94", "VTAIL on Metal3 is"),
+    # rails: VDD 1 nm low; VSS 1 nm narrower
+    ("RECT 0 7.34 1.92 7.78", "RECT 0 7.339 1.92 7.779", "VDD on Metal1 is"),
+    ("RECT 0 -0.22 1.92 0.22", "RECT 0 -0.2195 1.92 0.2195", "VSS on Metal1 is"),
+    # height 1 nm over
+    ("SIZE 1.92 BY 7.56", "SIZE 1.92 BY 7.561", "height 7.561"),
     # Y_N two tracks from Y; Y_N left of Y
     ("RECT 1.58 4 1.78 5", "RECT 2.06 4 2.26 5", "must be on track 3"),
     ("RECT 1.58 4 1.78 5", "RECT 0.62 4 0.82 5", "must be on track 3"),
-    # a pin 5 nm off the track grid
-    ("RECT 0.14 2 0.34 3", "RECT 0.145 2 0.345 3", "off the track grid"),
+    # a pin 1 nm off the track grid
+    ("RECT 0.14 2 0.34 3", "RECT 0.141 2 0.341 3", "off the track grid"),
+    # a pin 1 nm too wide, on its track
+    ("RECT 0.14 2 0.34 3", "RECT 0.1395 2 0.3405 3", "A's Metal2 is 0.201 wide"),
+    # a pin on tracks 0 and 3
+    ("RECT 0.14 2 0.34 3 ;", "RECT 0.14 2 0.34 3 ;\n        RECT 1.58 2 1.78 3 ;",
+     "A lies on Metal2 tracks [0, 3], not one"),
     # another site
     ("SITE ev_site ;", "SITE CoreSite ;", "site CoreSite"),
+    # a pin the template does not name
+    ("  PIN VTAIL\n", PIN_D + "  PIN VTAIL\n", "pins ['D'] are not among"),
 ])
 def test_just_past_each_limit_fails(tmp_path, old, new, word):
     bad = problems(case(tmp_path, old, new))
     assert any(word in b for b in bad), bad
 
 
-def test_width_of_one_and_a_half_sites_fails(tmp_path):
-    text = open(CASE).read().replace("1.92", "1.44")
-    p = tmp_path / "w.lef"
-    p.write_text(text)
-    bad = problems(str(p))
-    assert any("width 1.44 is not a whole number" in b for b in bad), bad
+def test_name_without_prefix_fails(tmp_path):
+    bad = problems(case(tmp_path, "ev_case_x1", "case_x1", count=3))
+    assert any("case_x1: name does not start with ev_" in b for b in bad), bad
+
+
+@pytest.mark.parametrize("width", ["1.921", "1.919", "1.44"])
+def test_width_off_whole_sites_fails(tmp_path, width):
+    bad = problems(case(tmp_path, "1.92", width, count=5))
+    assert any(f"width {width} is not a whole number" in b for b in bad), bad
 
 
 def test_width_of_one_site_has_no_width_problem(tmp_path):
-    # the limit's other side: 0.96 is a whole number of sites (the check judges no pin's
-    # place inside the width, so only the width's own finding matters here)
-    text = open(CASE).read().replace("1.92", "0.96")
-    p = tmp_path / "w.lef"
-    p.write_text(text)
-    bad = problems(str(p))
+    # the pins stand outside a 0.96 wide cell, which the check does not judge
+    bad = problems(case(tmp_path, "1.92", "0.96", count=5))
     assert not any("width" in b for b in bad), bad
 
 
@@ -92,12 +104,50 @@ def test_pin_without_partner_fails(tmp_path):
     assert any("has no partner Y_N" in b for b in bad), bad
 
 
-def test_site_statement_off_the_template_fails(tmp_path):
-    p = tmp_path / "site.lef"
-    p.write_text(open(SITE).read().replace("SIZE 0.96 BY 7.56", "SIZE 0.48 BY 7.56"))
-    cells, bad = check.run([str(p)], [])
-    assert any("width 0.48" in b for b in bad), bad
+# ---- bias tracks on the Metal3 grid
 
+@pytest.mark.parametrize("old,new,word", [
+    ("RECT 0 0.74 1.92 0.94", "RECT 0 0.8 1.92 1", "VTAIL on Metal3 is centred on y 0.9, "
+     "on no 0.42 um Metal3 track"),
+    ("RECT 0 0.74 1.92 0.94", "RECT 0 0.741 1.92 0.941", "VTAIL on Metal3 is centred on y "
+     "0.841, on no 0.42 um Metal3 track"),
+    ("RECT 0 6.62 1.92 6.82", "RECT 0 6.6 1.92 6.8", "VBIAS on Metal3 is centred on y 6.7, "
+     "on no 0.42 um Metal3 track"),
+])
+def test_bias_track_off_the_grid_fails(tmp_path, old, new, word):
+    bad = problems(case(tmp_path, old, new))
+    assert any(word in b for b in bad), bad
+
+
+def test_bias_track_on_another_track_fails(tmp_path):
+    # Metal3 track 3: on the grid, off its height
+    bad = problems(case(tmp_path, "RECT 0 0.74 1.92 0.94", "RECT 0 1.16 1.92 1.36"))
+    want = "VTAIL on Metal3 is x 0 to 1.92, y 1.16 to 1.36; the template wants"
+    assert any(want in b for b in bad), bad
+    assert not any("on no" in b for b in bad), bad
+
+
+# ---- the SITE statement
+
+@pytest.mark.parametrize("old,new,word", [
+    ("CLASS CORE ;", "CLASS PAD ;", "SITE ev_site CLASS PAD, the template's is CORE"),
+    ("SYMMETRY Y ;", "SYMMETRY X ;", "SITE ev_site SYMMETRY X, the template's is Y"),
+    ("SIZE 0.96 BY 7.56", "SIZE 0.961 BY 7.56", "SITE ev_site width 0.961"),
+    ("SIZE 0.96 BY 7.56", "SIZE 0.96 BY 7.561", "SITE ev_site height 7.561"),
+])
+def test_site_statement_off_the_template_fails(tmp_path, old, new, word):
+    site = case(tmp_path, old, new, name="site.lef", source=SITE)
+    cells, bad = check.run([CASE, site], [])
+    assert any(word in b for b in bad), bad
+
+
+def test_site_of_another_name_fails(tmp_path):
+    site = case(tmp_path, "ev_site", "CoreSite", name="site.lef", source=SITE, count=2)
+    cells, bad = check.run([CASE, site], [])
+    assert any("SITE CoreSite is not the template's ev_site" in b for b in bad), bad
+
+
+# ---- unreadable input
 
 def test_missing_lef_fails():
     code, out = run_module(["evencurrent.check.template", "--lef", "/nonexistent/x.lef"])
@@ -130,6 +180,11 @@ def test_nothing_to_check_fails():
         check.run([], [])
 
 
+def test_site_alone_reads_no_cell_and_fails():
+    code, out = run_module(["evencurrent.check.template", "--lef", SITE])
+    assert code == 2 and "no cell read" in out and "PASS" not in out, out
+
+
 def test_wrong_kit_fails():
     code, out = run_module(["evencurrent.check.template", "--kit", "nokit", "--lef", CASE])
     assert code == 2 and "nokit" in out
@@ -138,7 +193,7 @@ def test_wrong_kit_fails():
 def test_command_line_fails_on_a_problem(tmp_path):
     p = case(tmp_path, "RECT 0 0.74 1.92 0.94", "RECT 0 1.16 1.92 1.36")
     code, out = run_module(["evencurrent.check.template", "--lef", p])
-    assert code == 1 and "FAIL" in out and "VTAIL on Metal3" in out
+    assert code == 1 and "FAIL" in out and "VTAIL on Metal3 is x 0" in out, out
 
 
 # ---- GDS
@@ -158,23 +213,39 @@ def test_drawn_cell_passes(lib, tmp_path):
     assert bad == []
 
 
-def test_activ_in_the_rail_band_fails(lib, tmp_path):
-    def activ(cell):
-        ly = cell.layout()
-        li = ly.layer(1, 0)
-        # 5 nm inside the band at the top edge
-        y = T.to_dbu(T.CELL_HEIGHT - T.RAIL_BAND) + 5
-        cell.shapes(li).insert(db.Box(3000, y, 3300, y + 300))
-    cells, bad = check.run([], [write_cell(lib, tmp_path, activ)])
-    assert any("Activ" in b and "rail band" in b for b in bad), bad
+def test_cell_in_lef_and_gds_counts_once(lib, tmp_path):
+    gds = write_cell(lib, tmp_path)
+    lef = str(tmp_path / "ev_cml_inv_x1.lef")
+    code, out = run_module(["evencurrent.check.template", "--lef", lef, "--gds", gds])
+    assert code == 0 and "template check: 1 cell read (ev_cml_inv_x1), 0 problems: PASS" in out, out
+    code, out = run_module(["evencurrent.check.template", "--lef", lef, CASE, "--gds", gds])
+    assert code == 0 and "2 cells read (ev_cml_inv_x1, ev_case_x1)" in out, out
 
 
-def test_activ_at_the_band_edge_passes(lib, tmp_path):
-    def activ(cell):
-        li = cell.layout().layer(1, 0)
-        y = T.to_dbu(T.RAIL_BAND)
-        cell.shapes(li).insert(db.Box(2500, y, 2800, y + 300))
-    cells, bad = check.run([], [write_cell(lib, tmp_path, activ)])
+def band_box(edge, inside):
+    """A 0.3 um box against the rail band's inner edge, overlapping the band by inside (dbu)."""
+    band = T.to_dbu(T.RAIL_BAND)
+    if edge == "bottom":
+        return db.Box(3000, band - inside, 3300, band - inside + 300)
+    top = T.to_dbu(T.CELL_HEIGHT) - band
+    return db.Box(3000, top + inside - 300, 3300, top + inside)
+
+
+@pytest.mark.parametrize("layer", ["Activ", "pSD"])
+@pytest.mark.parametrize("edge", ["bottom", "top"])
+def test_shape_1_nm_into_the_rail_band_fails(lib, tmp_path, layer, edge):
+    def draw(cell):
+        cell.shapes(kit.layer(cell.layout(), layer)).insert(band_box(edge, 1))
+    cells, bad = check.run([], [write_cell(lib, tmp_path, draw)])
+    assert any(f"{layer} at" in b and "rail band" in b for b in bad), bad
+
+
+@pytest.mark.parametrize("layer", ["Activ", "pSD"])
+@pytest.mark.parametrize("edge", ["bottom", "top"])
+def test_shape_at_the_band_edge_passes(lib, tmp_path, layer, edge):
+    def draw(cell):
+        cell.shapes(kit.layer(cell.layout(), layer)).insert(band_box(edge, 0))
+    cells, bad = check.run([], [write_cell(lib, tmp_path, draw)])
     assert not any("rail band" in b for b in bad), bad
 
 
@@ -194,7 +265,7 @@ def test_spec_table_agrees():
 def test_spec_table_row_off_fails(tmp_path):
     text = open(os.path.join(ROOT, "doc", "spec.md")).read()
     p = tmp_path / "spec.md"
-    p.write_text(text.replace("| VTAIL height | 0.84 um |", "| VTAIL height | 0.845 um |"))
+    p.write_text(text.replace("| VTAIL height | 0.84 um |", "| VTAIL height | 0.841 um |"))
     bad = check.check_spec(str(p))
     assert any("VTAIL height" in b for b in bad), bad
 

@@ -2,7 +2,7 @@
 `timescale 1ns/1ps
 `celldefine
 // current-mode inverter: NMOS pair, tail on VTAIL, rppd loads; Y = !A, Y_N = !A_N
-// for a net that ev_term terminates: unterminated it swings twice the x1 swing
+// drives a net that ev_term terminates, and no other
 module ev_cml_drv_x1 (A, A_N, Y, Y_N);
   input A;
   input A_N;

@@ -1,14 +1,4 @@
-"""ev_cml_inv: resistive-load current-mode inverter.
-
-Circuit: an NMOS differential pair (gates A and A_N, drains Y and Y_N), a tail NMOS whose gate
-is VTAIL, and two rppd loads from VDD. Y = !A and Y_N = !A_N for legal inputs (A ^ A_N).
-
-Floorplan (left to right): the two loads, with the Y and Y_N pins over their inner segments,
-then the transistors: a substrate tap at the bottom beside the VTAIL via stack, the tail above
-it, the pair above the tail and the pair's gate contacts above the pair, under the A and A_N
-pins. Metal1 runs horizontally from the devices to the pins; a Metal2 stub lifts the far drain
-(Y_N) over the gate contacts, and Metal2 on Y_N's track takes it down to its load.
-"""
+"""Resistive-load CML inverter"""
 
 from .. import draw, template
 from ..draw import rect
@@ -33,8 +23,9 @@ DEFAULTS["load"] = "rppd"
 VARIANTS = {"ev_cml_inv_x1": {}}
 # the driver of a net that ev_term terminates: twice the x1 tail current into the x1 load, so
 # that the terminated net (its load and ev_term's in parallel) swings as an x1 net does; its
-# pair is 1.5 times as wide, so that an x1 input swing still steers the doubled current at ss
-# (with a 1 um pair the ss swing stayed at 0.29 V: signoff sim ... term_swing, 2026-12-19)
+# pair is 1.5 times as wide, so that an x1 input swing still steers the doubled current at ss,
+# where a 1 um pair left the terminated swing under 0.30 V (run term_swing_pair1 of
+# tests/cases/second_review/second_review.toml)
 VARIANTS["ev_cml_drv_x1"] = {"tail_nf": 2, "pair_w": 1.5}
 
 PINS = (("A", "INPUT"), ("A_N", "INPUT"), ("Y", "OUTPUT"), ("Y_N", "OUTPUT"),
@@ -42,7 +33,7 @@ PINS = (("A", "INPUT"), ("A_N", "INPUT"), ("Y", "OUTPUT"), ("Y_N", "OUTPUT"),
 FUNCTION = {"Y": "!A", "Y_N": "!A_N"}
 VERILOG = {"Y": "~A", "Y_N": "~A_N"}
 DESCRIPTION = "current-mode inverter: NMOS pair, tail on VTAIL, rppd loads; Y = !A, Y_N = !A_N"
-NOTES = {"ev_cml_drv_x1": "for a net that ev_term terminates: unterminated it swings twice the x1 swing"}
+NOTES = {"ev_cml_drv_x1": "drives a net that ev_term terminates, and no other"}
 
 # vertical plan, um
 TAP_Y0 = 0.45              # substrate tap's Activ, above the rail band
@@ -125,7 +116,12 @@ def plan(p):
 
 
 def layout(cell, p):
-    """Draw the cell; returns its width in um."""
+    """Draw the cell; returns its width in um.
+
+    Left to right: the two loads, with the Y and Y_N pins over their inner segments, then the
+    substrate tap beside the VTAIL via stack, the tail above it, the pair above the tail and
+    the pair's gate contacts above the pair, under the A and A_N pins. A Metal2 stub lifts the
+    far drain (Y_N) over the gate contacts."""
     ly = cell.layout()
     f = plan(p)
     k_a, k_y = f["k_a"], f["k_y"]

@@ -1,11 +1,4 @@
-"""The resistive load pair shared by ev_cml_inv and ev_term.
-
-Each load is `segs` straight rppd segments in series (an odd count), drawn as vertical columns
-side by side: the outer column's top end goes to the VDD rail, the segments zig-zag inwards and
-the inner column's bottom end is the output. The two loads stand side by side, the true load on
-the left; their inner columns sit under Metal2 tracks k and k + 1, so the outputs are a
-differential pin pair (architecture, section 2).
-"""
+"""rppd load pair"""
 
 from .. import draw, template
 from ..draw import rect
@@ -84,7 +77,12 @@ def schematic(p, outputs):
 
 
 def draw_loads(cell, p, k):
-    """Draw both loads. Returns the output points (x, y) of the left and right loads."""
+    """Draw both loads, the true load on the left; returns the output points (x, y) of the
+    left and right loads.
+
+    Each load is an odd number of straight rppd segments in series, in vertical columns: the
+    outer column's top end goes to the VDD rail, the segments zig-zag inwards, and the inner
+    column's bottom end, under Metal2 track k (left) or k + 1 (right), is the output."""
     layout = cell.layout()
     w, ln = p["load_w"], p["load_l"]
     y0, y1 = body_y(p)

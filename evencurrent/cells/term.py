@@ -1,8 +1,4 @@
-"""ev_term: differential rppd termination, one x1 load from each of A and A_N to VDD.
-
-The loads are drawn exactly as ev_cml_inv_x1's (cells/load.py, same parameters), so each side
-is the x1 load resistance; a substrate tap stands to their right.
-"""
+"""Differential rppd termination"""
 
 from .. import draw, template
 from ..draw import rect
@@ -12,6 +8,7 @@ FAMILY = "ev_term"
 
 PARAMS = dict(load.PARAMS)
 CHOICES = {}
+# the loads of ev_cml_inv_x1, drawn by the same code, so each side is the x1 load resistance
 DEFAULTS = {k: cml_inv.DEFAULTS[k] for k in PARAMS}
 
 VARIANTS = {"ev_term": {}}

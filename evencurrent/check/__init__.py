@@ -1,1 +1,1 @@
-"""The project's own checks of what signoff does not judge (architecture, section 6)."""
+"""Own checks"""

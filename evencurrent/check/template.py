@@ -1,17 +1,4 @@
-"""The project's template check (architecture, section 2).
-
-    python -m evencurrent.check.template --lef build/views/lef/*.lef --gds build/gds/*.gds
-                                         [--spec doc/spec.md] [--kit ihp-sg13g2]
-
-Reads each LEF macro and each GDS top cell and fails on: a height other than the template's,
-a width that is not a whole number of sites, a site other than ev_site, a Metal1 rail that is not
-full width and centred on its edge, a VTAIL or VBIAS Metal3 track off its height or width, a
-differential pin pair not on adjacent Metal2 tracks (true pin on k, _N pin on k + 1), a signal
-pin off the Metal2 track grid, and (GDS) Activ or pSD inside the rail band. Every number comes
-from evencurrent/template.py, which is also compared with doc/spec.md's template table.
-
-Exit status: 0 all pass, 1 a cell fails, 2 an input can't be read (missing, garbled or empty).
-"""
+"""Template check"""
 
 import argparse
 import os
@@ -52,7 +39,7 @@ def read_lef(path):
         text = f.read()
     cells = []
     sites = {}            # name -> [class, symmetry, width, height]
-    stack = []            # ("MACRO", name) / ("PIN", name) / ("PORT",) / ("OBS",) / ("SITE", name)...
+    stack = []            # open statements: ("MACRO", name), ("PIN", name), ("PORT",) ...
     cur = None
     pin = None
     layer = None
@@ -143,7 +130,7 @@ def read_lef(path):
                 continue
         raise EvError(f"{where}: can't read {raw.strip()!r}")
     if stack:
-        raise EvError(f"{path}: ends inside {stack[-1][0]} {stack[-1][1] if len(stack[-1]) > 1 else ''}")
+        raise EvError(f"{path}: ends inside {' '.join(stack[-1])}")
     if not cells and not sites:
         raise EvError(f"{path}: no MACRO and no SITE in the file")
     for c in cells:
@@ -235,8 +222,9 @@ def _rects(c, pin, layer):
     return [r[1:] for r in c.pins.get(pin, []) if r[0] == layer]
 
 
-def _full_width_band(c, pin, layer, y_centre, height, what):
-    """The pin has a rectangle on layer across the whole width, centred on y_centre."""
+def _full_width_band(c, pin, layer, y_centre, height, what, pitch=None):
+    """The pin has a rectangle on layer across the whole width, centred on y_centre. Given a
+    pitch, a pin that misses and is centred on no track of that pitch is reported as such."""
     rects = _rects(c, pin, layer)
     if not rects:
         return [f"{what}: no {layer} shape of pin {pin}"]
@@ -245,6 +233,10 @@ def _full_width_band(c, pin, layer, y_centre, height, what):
     if good:
         return []
     r = max(rects, key=lambda r: r[2] - r[0])
+    centre = (r[1] + r[3]) / 2
+    if pitch is not None and T.track_index(centre, pitch, tol=TOL) is None:
+        return [f"{what}: {pin} on {layer} is centred on y {centre:g}, on no {pitch:g} um "
+                f"{layer} track"]
     return [f"{what}: {pin} on {layer} is x {r[0]:g} to {r[2]:g}, y {r[1]:g} to {r[3]:g}; the "
             f"template wants x 0 to {c.width:g}, centred on y {y_centre:g}, {height:g} high"]
 
@@ -258,7 +250,7 @@ def _track_of(c, pin):
     for r in rects:
         if not _near(r[2] - r[0], T.M2_PIN_WIDTH):
             return None, f"{pin}'s Metal2 is {r[2] - r[0]:g} wide, not {T.M2_PIN_WIDTH:g}"
-        k = T.m2_track_index((r[0] + r[2]) / 2)
+        k = T.m2_track_index((r[0] + r[2]) / 2, TOL)
         if k is None:
             return None, f"{pin}'s Metal2 centre x {(r[0] + r[2]) / 2:g} is off the track grid"
         ks.add(k)
@@ -275,7 +267,7 @@ def check_cell(c):
         bad.append(f"{what}: name does not start with {T.NAME_PREFIX}")
     if not _near(c.height, T.CELL_HEIGHT):
         bad.append(f"{what}: height {c.height:g}, the template's is {T.CELL_HEIGHT:g}")
-    if T.sites(c.width) is None:
+    if T.sites(c.width, TOL) is None:
         bad.append(f"{what}: width {c.width:g} is not a whole number of {T.SITE_WIDTH:g} um sites")
     if c.site != T.SITE_NAME:
         bad.append(f"{what}: site {c.site}, the template's is {T.SITE_NAME}")
@@ -284,8 +276,8 @@ def check_cell(c):
         bad.append(f"{what}: pins {unknown} are not among {' '.join(T.PIN_ORDER)}")
     bad += _full_width_band(c, "VSS", "Metal1", 0.0, T.RAIL_WIDTH, what)
     bad += _full_width_band(c, "VDD", "Metal1", c.height, T.RAIL_WIDTH, what)
-    bad += _full_width_band(c, "VTAIL", "Metal3", T.VTAIL_Y, T.TRACK_WIDTH, what)
-    bad += _full_width_band(c, "VBIAS", "Metal3", T.VBIAS_Y, T.TRACK_WIDTH, what)
+    bad += _full_width_band(c, "VTAIL", "Metal3", T.VTAIL_Y, T.TRACK_WIDTH, what, T.M3_PITCH)
+    bad += _full_width_band(c, "VBIAS", "Metal3", T.VBIAS_Y, T.TRACK_WIDTH, what, T.M3_PITCH)
     paired = set()
     for p, pn in T.PAIRS:
         if p not in c.pins and pn not in c.pins:
@@ -310,7 +302,8 @@ def check_cell(c):
         if e:
             bad.append(f"{what}: {e}")
     for lname, box in c.band:
-        bad.append(f"{what}: {lname} at {box} lies in the rail band ({T.RAIL_BAND:g} um from an edge)")
+        bad.append(f"{what}: {lname} at {box} lies in the rail band ({T.RAIL_BAND:g} um from an "
+                   f"edge)")
     return bad
 
 
@@ -356,6 +349,8 @@ def run(lefs, gdss, spec=None, kit_name=T.KIT):
             bad += check_site(name, site, p)
     for p in gdss:
         cells += read_gds(p)
+    if not cells:
+        raise EvError("no cell read: the inputs hold no MACRO and no GDS cell")
     for c in cells:
         bad += check_cell(c)
     if spec:
@@ -363,14 +358,30 @@ def run(lefs, gdss, spec=None, kit_name=T.KIT):
     return cells, bad
 
 
+DESCRIPTION = f"""\
+Checks each LEF macro, each GDS top cell and each LEF SITE against evencurrent/template.py.
+A cell fails on: a name without the {T.NAME_PREFIX} prefix, a height other than the template's,
+a width that is not a whole number of sites, a site other than {T.SITE_NAME}, an unknown pin,
+a Metal1 rail that is not full width and centred on its edge, a VTAIL or VBIAS Metal3 track
+off its height, its width or the Metal3 grid, a differential pair not on adjacent Metal2
+tracks (true pin on k, _N pin on k + 1), a signal pin off the Metal2 grid, not
+{T.M2_PIN_WIDTH:g} um wide or on more than one track, and (GDS) Activ or pSD inside the rail
+band. A SITE fails on another name, CLASS, SYMMETRY or size. With --spec, the template table
+of doc/spec.md must agree with the module."""
+
+EPILOG = """\
+exit status: 0 every cell passes, 1 a cell fails, 2 an input can't be read (missing, garbled,
+or holding no cell)"""
+
+
 def main(argv=None):
     ap = argparse.ArgumentParser(prog="python -m evencurrent.check.template",
-                                 description=__doc__,
+                                 description=DESCRIPTION, epilog=EPILOG,
                                  formatter_class=argparse.RawDescriptionHelpFormatter)
-    ap.add_argument("--lef", nargs="*", default=[])
-    ap.add_argument("--gds", nargs="*", default=[])
+    ap.add_argument("--lef", nargs="*", default=[], help="LEF files: macros and SITE statements")
+    ap.add_argument("--gds", nargs="*", default=[], help="GDS files: every top cell")
     ap.add_argument("--spec", default=None, help="doc/spec.md, to compare its template table")
-    ap.add_argument("--kit", default=T.KIT)
+    ap.add_argument("--kit", default=T.KIT, help="process kit (default %(default)s)")
     a = ap.parse_args(argv)
     try:
         cells, bad = run(a.lef, a.gds, a.spec, a.kit)
@@ -379,8 +390,9 @@ def main(argv=None):
         return 2
     for line in bad:
         print(f"FAIL {line}")
-    print(f"template check: {len(cells)} cells read, {len(bad)} problems: "
-          f"{'FAIL' if bad else 'PASS'}")
+    names = list(dict.fromkeys(c.name for c in cells))
+    print(f"template check: {len(names)} cell{'' if len(names) == 1 else 's'} read "
+          f"({', '.join(names)}), {len(bad)} problems: {'FAIL' if bad else 'PASS'}")
     return 1 if bad else 0
 
 

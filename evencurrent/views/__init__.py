@@ -1,1 +1,1 @@
-"""Views written from the cell descriptions: LEF, Verilog, schematic SPICE."""
+"""Views"""

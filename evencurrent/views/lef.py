@@ -1,5 +1,4 @@
-"""LEF abstracts, read off the drawn cell: SIZE and SITE from the template, each PIN from the
-pin shapes (Metal*.pin) under its label, and OBS over every other piece of metal."""
+"""LEF writer"""
 
 import klayout.db as db
 
@@ -51,7 +50,8 @@ def pin_shapes(cell):
 
 
 def macro(c):
-    """The MACRO of one drawn library Cell (library.Cell)."""
+    """The MACRO of one drawn library Cell, read off its drawing: SIZE and SITE from the
+    template, each PIN from the pin shapes under its label, OBS over every other metal."""
     ly = c.layout
     cell = c.cell
     dbu = ly.dbu

@@ -1,4 +1,4 @@
-"""Verilog models: the signal pins and the function, one module a cell."""
+"""Verilog writer"""
 
 from .. import template
 

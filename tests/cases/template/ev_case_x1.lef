@@ -1,5 +1,4 @@
-# Test case written for tests/test_template_check.py: a macro that keeps the template
-# (two sites wide), from which the tests derive cases just past each limit.
+# Template check case: a macro two sites wide that keeps the template
 VERSION 5.7 ;
 BUSBITCHARS "[]" ;
 DIVIDERCHAR "/" ;

@@ -1,4 +1,4 @@
-# Test case written for tests/test_template_check.py: the template's site.
+# Template check case: the template's site
 VERSION 5.7 ;
 UNITS
   DATABASE MICRONS 1000 ;

@@ -1,5 +1,4 @@
-# Test case written for tests/test_template_check.py: a LEF cut off and scrambled in its
-# VTAIL pin; the check must fail with an error, not pass or skip it.
+# Template check case: a LEF cut off and scrambled in its VTAIL pin
 VERSION 5.7 ;
 MACRO ev_case_x1
   CLASS CORE ;
