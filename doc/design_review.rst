@@ -1,5 +1,5 @@
-Second design review (issue 6)
-==============================
+Second design review
+====================
 
 Cases found by a second reading of the plan and the specification. Each that held for the plan
 is entered here in short, with what was run. Where the part is not built yet, the rule it must
@@ -10,30 +10,42 @@ Case 1: a termination halves the swing of an x1 driver
 ------------------------------------------------------
 
 Held, by simulation, and fixed. ev_term puts a second x1 load in parallel with the driver's
-own, so the terminated net swings half of what the driver swings unterminated. Run: ``signoff sim
-signoff/evencurrent.toml term_swing`` with an ev_cml_inv_x1 driving the terminated net
-(extracted netlists, fixed 0.74 V VTAIL stand-in): 0.256 V at tt and 0.174 V at ss, against
-0.508 V and 0.339 V unterminated (bench ``swing``).
+own, so the terminated net swings half of what the driver swings unterminated.
 
 Fix: a driver for terminated nets, ``ev_cml_drv_x1``: two tail fingers (twice the x1 current)
-into the x1 load. With a 1 um pair its terminated swing was 0.473 V at tt but 0.292 V at ss, as an
-x1 input swing no longer steered the doubled current fully; with a 1.5 um pair it is 0.500 V at
-tt and 0.329 V at ss. The case stays as the project rows ``term_swing_min`` (at least 0.30 V) and
-``term_swing_max`` (at most 0.60 V) in ``signoff/evencurrent.toml``, on bench
+into the x1 load. With a 1 um pair, an x1 input swing no longer steered the doubled current fully
+at ss, so its pair is 1.5 um wide. The case stays as the project rows ``term_swing_min`` (at
+least 0.30 V) and ``term_swing_max`` (at most 0.60 V) in ``signoff/evencurrent.toml``, on bench
 ``benches/term_swing.sp``; the demonstrator must use this driver before ev_term
 (``doc/spec.md``).
+
+Single-ended swing of the terminated net (extracted netlists, fixed 0.74 V VTAIL stand-in,
+commit 94f032a, 2026-12-19). The first two rows are cases in ``tests/cases/second_review/``:
+run ``python tests/cases/second_review/variants.py``, then ``signoff sim
+tests/cases/second_review/second_review.toml term_swing_x1 term_swing_pair1``; the last row is
+``signoff sim signoff/evencurrent.toml term_swing``, and the unterminated x1 swing is
+``signoff sim signoff/evencurrent.toml swing``.
+
+==================================================  ========  ========
+driver of the terminated net                        tt        ss
+==================================================  ========  ========
+ev_cml_inv_x1 (run ``term_swing_x1``)               0.256 V   0.174 V
+two tail fingers, 1 um pair (``term_swing_pair1``)  0.473 V   0.292 V
+ev_cml_drv_x1, 1.5 um pair (``term_swing``)         0.500 V   0.329 V
+ev_cml_inv_x1 unterminated (``swing``)              0.508 V   0.339 V
+==================================================  ========  ========
 
 Case 2: the bias rows can pass when ev_bias_rep never starts
 ------------------------------------------------------------
 
 Held, by reading: "within 1% of its final value" is met by a VTAIL that stays at 0 V, and a tail
 current taken from an operating point at full VDD can find the wanted state that a power-up never
-reaches. Not simulated: ev_bias_rep is not drawn (issue 3). Rule for its bench: settle against the
+reaches. Not simulated: ev_bias_rep is not drawn. Rule for its bench: settle against the
 regulated VTAIL, take tail_x1 at the end of the ramp, and add a 1 ms ramp from 0 V that must reach
 the same tail current.
 
 Case 3: the demonstrator's current rows pass best when the chain does not switch
--------------------------------------------------------------------------------
+--------------------------------------------------------------------------------
 
 Held, by reading: a CML chain draws its tail currents whether or not it switches, so a chain
 that does not follow its input gives the best chain_change and chain_ripple. Not simulated: the

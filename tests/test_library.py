@@ -98,6 +98,10 @@ def test_shortest_load_that_fits_the_floorplan(lib):
         lib.cell("ev_cml_inv", load_l=3.72)
     with pytest.raises(EvError, match="does not fit"):
         lib.cell("ev_cml_inv", load_l=5.5, tail_w=1.5, pair_w=1.5)
+    # with 0.5 um devices the wires start lower, and 2.15 um is the shortest load
+    assert T.sites(lib.cell("ev_cml_inv", load_l=2.15, tail_w=0.5, pair_w=0.5).width) is not None
+    with pytest.raises(EvError, match="load_l=2.14 .* does not fit"):
+        lib.cell("ev_cml_inv", load_l=2.14, tail_w=0.5, pair_w=0.5)
 
 
 def test_wrong_kit_is_refused():

@@ -1,19 +1,21 @@
 # CI time
 
-`.ci/run` runs `make setup`, then `make test`, which times its steps. The plan's budget is 60
-minutes on 2 cores (architecture, section 10); the plan's full estimate (about 50 minutes) is for
-every cell, the characterisation and the block, which are not built yet (`plan:doc:ci_full`).
+`.ci/run` runs `make setup`, then `make test`, which times its steps. The budget is 60 minutes
+on 2 cores. The plan's full estimate (about 50 minutes) is for every cell, the characterisation
+and the block, which are not built yet (`plan:doc:ci_full` in signoff/pending).
 
-## This landing
+## Last landing
 
-Run: `.ci/run` on a clean clone with an empty HOME, pinned to 2 cores (`taskset -c 0,1`),
-on commit 3d6b489, 2026-12-19 (total 1 min 53 s wall clock).
+Run: `.ci/run` on a clean clone with an empty HOME, pinned to 2 cores (`taskset -c 0,1`), on
+commit 94f032a, 2026-12-19 (total 2 min 4 s wall clock). A clone with no `../shared` beside it
+reports signoff's lock check as N/A.
 
 | step | time |
 |---|---|
-| setup (`make setup`: build/venv, klayout and pytest from PyPI) | 14 s |
-| unit tests (79, pytest) | 26 s |
-| build (`make all`: cells, views, template check) | 3 s |
-| `signoff run signoff/evencurrent.toml` | 70 s |
-| of which, as signoff printed each check's time (checks run side by side): drc 46 s, spec 48 s, logic 38 s, abutment 35 s, faults 20 s, lvs 2 s, pex 2 s | |
-| total | 1 min 53 s |
+| setup (`make setup`: build/venv, the packages of requirements.txt from PyPI, the project) | 15 s |
+| build (`make all`: cells, views, template check) | 2 s |
+| unit tests (115 passed, 1 listed miss as xfail; pytest) | 32 s |
+| `signoff run signoff/evencurrent.toml` | 52 s |
+| of which, as signoff printed each check's time (checks run side by side): spec 36 s, drc 32 s, logic 32 s, abutment 28 s, faults 15 s, lvs 2 s, pex 2 s | |
+| parametric variants (`make parametric`: 20 cells through drc, lvs and lef) | 23 s |
+| total | 2 min 4 s |

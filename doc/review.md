@@ -2,7 +2,8 @@
 
 The findings of the design review of the architecture (R1 to R10), each with the test or run
 that covers it in this project, or the pending row that holds it while its part is not built.
-The second review's cases (issue 6) are in `doc/design_review.rst`.
+The second review's cases are in `doc/design_review.rst`. The review of the first landing,
+which tried the project as a new user would, follows in its own table.
 
 | id | finding | covered by | status |
 |---|---|---|---|
@@ -13,17 +14,49 @@ The second review's cases (issue 6) are in `doc/design_review.rst`.
 | R5 | a one-site (0.48 um) cell broke Metal3 minimum area | the site is 0.96 um and every width a whole number of sites: the template check fails a width of 1.44 um (`tests/test_template_check.py::test_width_of_one_and_a_half_sites_fails`) and runs on every built LEF and GDS in `make`; signoff's drc and abutment pass on both cells | covered for the cells built; ev_fill not built |
 | R6 | the converters drew from the CML section's supply | not built: `plan:study:demonstrator` | open |
 | R7 | the toggle bound was out of reach at ss | not built: `plan:bench:toggle` | open |
-| R8 | CI would run 70 to 80 minutes | `doc/ci.md` records this landing's time by step; the full plan's estimate is `plan:doc:ci_full` | open until the plan is built |
+| R8 | CI would run 70 to 80 minutes | `doc/ci.md` records the last landing's time by step; the full plan's estimate is `plan:doc:ci_full` | open until the plan is built |
 | R9 | kpex's Python 3.12 was unreachable on a fresh machine | not built: `plan:view:kpex` | open |
 | R10 | the kpex option rewrote the signed-off Liberty | not built: `plan:view:kpex`, `plan:view:liberty` | open |
 
+## First landing review
+
+Each item the review found, and the test or run that now covers it. "Tried" means the planted
+mistake was put into a scratch copy of the file, the named tests were run and failed, and the
+file was restored.
+
+| item | finding | covered by | status |
+|---|---|---|---|
+| 1 | `pip install .` failed (flat layout), so the API worked only in the repository; the kit's PCell loader printed "psutil not found" | pyproject.toml names its packages; `make setup` installs the project into build/venv; psutil in requirements.txt; `tests/test_library.py::test_installed_package_works_outside_the_repository` (a copy of the sources installed with pip into a folder of its own and used from another) and `::test_make_setup_installs_the_project` | covered |
+| 2 | sub-cell names carried a `$N` that depended on what the session drew before | `library.name_subcells` names each sub-cell from its cell, its PCell and its place, and `library.ordered` writes layers, cells and instances in sorted order; `tests/test_library.py::test_sub_cells_are_named_by_cell_pcell_and_place`, `::test_cell_alone_equals_the_cell_in_its_batch`, `::test_same_drawing_gives_the_same_bytes` | covered |
+| 3 | `write` into a file, `write` with a folder in a target's place, `build cells --out afile`, `tail_nf=True`: tracebacks or half-written sets | `Cell.write` writes into a scratch folder and renames; `tests/test_library.py::test_write_into_a_file_fails_and_writes_nothing`, `::test_write_where_one_target_is_a_folder_writes_nothing`, `::test_build_into_a_file_fails_and_writes_nothing`, bool cases of `::test_bad_cell_or_parameter_names_what_is_valid` | covered |
+| 3 | the template check given only `ev_site.lef` passed with 0 cells; its count named a cell read from LEF and GDS twice | `tests/test_template_check.py::test_site_alone_reads_no_cell_and_fails`, `::test_cell_in_lef_and_gds_counts_once` | covered |
+| 4 | ev_cml_drv_x1 was said to swing twice the x1 swing unterminated | the claim is gone from the code and the Verilog; `doc/spec.md` gives the measured swings with their run (`tests/cases/second_review/`) | covered |
+| 4 | figures without a run; 57.7 uA was 57.8 uA; the x1-driver term_swing case was not committed | every figure in `doc/` names its command and commit; the cases are in `tests/cases/second_review/` | covered |
+| 4 | delay_stretch's miss was in no document | `doc/spec.md`, section "Listed misses" | covered |
+| 4 | 15 or 17 parametric variants | `tests/cases/parametric/` (20 variants), run by `make parametric` in `make test` | covered |
+| 5 | swing pickers: `s_yn_fall = yn_hi - yn_lo`, `max(s_y_fall, s_y_fall)`, a dropped edge passed | `tests/test_bench_measures.py::test_swing_takes_the_least_and_the_greatest_of_four_edges` and `::test_term_swing_takes_the_least_and_the_greatest_of_four_edges`: each edge is in turn the unique least and greatest. Tried: each of the three mistakes and their kin in `min`, every edge dropped from either pick, term_swing taking one edge only; each failed one to four cases | covered |
+| 5 | the template check stepped 5 nm past a 0.5 nm tolerance; limits without a failing case | `tests/test_template_check.py`: 1 nm steps and a case for the name prefix, an unknown pin, the Metal2 pin width, a pin on two tracks, pSD and Activ in both rail bands, the site's class, symmetry, width and height. Tried: a tolerance of 4.5 nm (16 cases fail), a width tolerance of 0.2 um, each rule removed | covered |
+| 5 | the bias heights and the height were typed numbers; nothing used the pitches | `template.py` derives them from the pitches; the check reports a bias track on no 0.42 um Metal3 track (`tests/test_template_check.py::test_bias_track_off_the_grid_fails`) | covered |
+| 5 | the delay's second look re-measured the same transient | `tests/test_bench_second_look.py::test_extracted_delay_is_the_chain_rc`: the bench's delay on the extracted netlist within 20% of R C (45.7 against 40.4 ps). The review's own estimate, 0.69 R C, gives 27.9 ps and misses (`::test_extracted_delay_is_0p69_rc`, a listed miss, see `doc/spec.md`) | covered, with a listed miss |
+| 5 | the missing-edge test checked only that delay_ps was absent | `tests/test_bench_measures.py::test_missing_output_edge_leaves_no_delay` asserts that t_out_r alone failed; the swings now print apart from the delay, so a missing edge no longer hides them | covered |
+| 6 | comments cited the plan; files opened with summaries; two document folders | titles only; no citation of the plan; `doc/` alone | covered |
+
 ## Runs outside CI
 
-- Parametric cells: `signoff run --only drc,lvs,lef` on 15 variants of ev_cml_inv and ev_term
-  (tail_nf 2; load_l 3.7 to 5.5; load_segs 1, 5, 7; load_w 1 and 2; pair and tail widths and
-  lengths at their range ends), each written by `Library().cell(...).write()` into a scratch
-  folder with a configuration that is not committed, 2026-12-19: all passed but load_l = 3.7,
-  where a via pad stood 0.165 um from a load's head (M1.b). The floorplan now refuses loads
-  under 3.73 um with the default devices (`tests/test_library.py::test_shortest_load_that_fits_the_floorplan`),
-  and a second run on load_l = 3.73 (with default and with 0.5 um devices) and tail_nf = 2 passed.
-  Only the fixed variants are in CI (`plan:test:parametric` in signoff/pending).
+- Second design review, case 1: the terminated net's swing with an x1 driver and with the
+  first, 1 um pair driver, and ev_cml_drv_x1 unterminated. The cases and their commands are in
+  `tests/cases/second_review/`; the figures are in `doc/design_review.rst` and `doc/spec.md`.
+
+## Parametric variants
+
+`make parametric` writes 20 variants of ev_cml_inv and ev_term with the Library API
+(`tests/cases/parametric/variants.py`) and runs `signoff run
+tests/cases/parametric/parametric.toml --only drc,lvs,lef` on them; `make test` runs it. The
+variants are: tail_nf 2; load_l 3.73 (the shortest that the floorplan takes with the default
+devices) with default and with 0.5 um devices; load_l 5.5 (the x1 cell); load_segs 1, 5 and 7;
+load_w 1 and 2; pair_w 0.5 and 1.5; pair_l 0.5; tail_w 0.5 and 1.5; tail_l 0.13 and 1.0; and
+ev_term with load_segs 1 and 7, load_w 2 and load_l 1.0. At commit 94f032a all 20 passed drc,
+lvs and lef. The floorplan refuses load_l 3.72 with the default devices, tail_w 1.5 with
+pair_w 1.5 at load_l 5.5, and load_l under 2.15 with 0.5 um devices
+(`tests/test_library.py::test_shortest_load_that_fits_the_floorplan`). Logic and the spec rows
+run on the fixed variants only (`plan:test:parametric` in signoff/pending).

@@ -5,9 +5,12 @@ locked copy that `signoff run signoff/evencurrent.toml` compares with the locked
 page repeats them for reading. Rows the project adds of its own are in `signoff/evencurrent.toml`.
 What is not met yet stands in `signoff/pending` with its reason.
 
+Figures on this page were measured on the extracted netlists at commit 94f032a, 2026-12-19, by
+the command named beside each. `signoff sim` prints every figure of a bench at both corners.
+
 ## Template
 
-The row template of every cell (architecture, section 2). `evencurrent/template.py` holds these
+The row template of every cell. `evencurrent/template.py` holds these
 numbers and nothing else defines them; `python -m evencurrent.check.template --spec doc/spec.md`
 (run by `make`) fails if a row of this table and the module differ.
 
@@ -59,16 +62,40 @@ track k and its `_N` pin on track k + 1. Names: `ev_FUNCTION_xDRIVE`.
 | term_swing_min | term_swing.swing_min_v | >= 0.30 V | a terminated net: ev_cml_drv_x1 driving ev_term and one x1 input at 500 MHz, smallest single-ended swing (second design review, case 1) |
 | term_swing_max | term_swing.swing_max_v | <= 0.60 V | the same net, largest single-ended swing |
 
+## Listed misses
+
+| row | measured | bound | run |
+|---|---|---|---|
+| delay_stretch (stretch, gates nothing) | 45.7 ps at tt | <= 35 ps | `signoff sim signoff/evencurrent.toml swing --corner tt` |
+
+The stage's delay is close to its load's time constant. With R = 8.90 kohm (the load's squares
+and the rppd model) and C = 4.54 fF (the mean over Y and Y_N of the extracted wiring and the
+next stage's input charge over the swing), R C is 40.4 ps (printed by
+`pytest -s tests/test_bench_second_look.py -k chain_rc`). A stage inside a chain is driven by an
+edge as slow as its own, so it adds about R C to the chain's delay, not the 0.69 R C of a step.
+Meeting 35 ps needs a smaller R C: a shorter load at the same swing needs more tail current, and
+the Y_N net carries 0.48 fF more wiring than Y.
+
 ## Cells beyond the plan's list
 
 | cell | why | what |
 |---|---|---|
-| ev_cml_drv_x1 | second design review, case 1: ev_term in parallel with an x1 load halves an x1 driver's swing (0.256 V at tt, 0.174 V at ss, bench term_swing with an x1 driver, 2026-12-19) | ev_cml_inv with two tail fingers (twice the x1 tail current), the x1 load and a 1.5 um pair; it drives nets that ev_term terminates, and unterminated it swings twice the x1 swing |
+| ev_cml_drv_x1 | ev_term in parallel with an x1 load halves an x1 driver's swing (`doc/design_review.rst`, case 1) | ev_cml_inv with two tail fingers (twice the x1 tail current), the x1 load and a 1.5 um pair; it drives nets that ev_term terminates |
+
+ev_cml_drv_x1 must drive a terminated net. Unterminated, its outputs swing well past the x1
+swing and, at tt, past swing_max's 0.60 V. Swings of stage 3 of the swing chain with
+ev_cml_drv_x1 in place of the x1 inverter (run `drv_swing` of
+`tests/cases/second_review/second_review.toml`, made by `tests/cases/second_review/variants.py`):
+
+| corner | ev_cml_drv_x1 unterminated | ev_cml_inv_x1 (bench swing) |
+|---|---|---|
+| tt | 0.840 V | 0.508 V |
+| ss | 0.592 V | 0.339 V |
 
 ## Rules for parts not built yet
 
-From the second design review (issue 6, `doc/design_review.rst`); each stands in
-`signoff/pending` until its part is built and the rule is a bench or test:
+From the second design review (`doc/design_review.rst`); each stands in `signoff/pending` until
+its part is built and the rule is a bench or test:
 - ev_bias_rep's bench `bias`: settle_ns is measured against the regulated VTAIL (the level the
   replica loop is set to), not the run's last value; i_tail_x1_ua is taken at the end of the VDD
   ramp; a second ramp of 1 ms from 0 V must reach the same tail current.
@@ -82,17 +109,17 @@ From the second design review (issue 6, `doc/design_review.rst`); each stands in
 
 ## Stand-in bias
 
-Until ev_bias_rep exists (issue 3), the cells' signoff fixture and the benches drive VTAIL from a
-fixed 0.74 V source at both corners. The tail current then does not track the corner, as the
-replica bias will make it; `signoff/pending` holds this as the row `plan:bias:stand_in`.
+Until ev_bias_rep is drawn, the cells' signoff fixture and the benches drive VTAIL from a fixed
+0.74 V source at both corners. The tail current then does not track the corner, as the replica
+bias will make it; `signoff/pending` holds this as the row `plan:bias:stand_in`.
 
-With it, ev_cml_inv_x1's tail current, taken as the swing over the load resistance (benches
-`swing` and `term` on the extracted netlists, `signoff sim`, 2026-12-19):
+With it, ev_cml_inv_x1's tail current is its swing over its load resistance (swing from bench
+`swing`, load from bench `term`: `signoff sim signoff/evencurrent.toml swing term`):
 
 | corner | swing | load | tail current |
 |---|---|---|---|
-| tt | 0.508 V | 8.80 kohm | 57.7 uA |
-| ss | 0.339 V | 9.79 kohm | 34.7 uA |
+| tt | 0.5081 V | 8.797 kohm | 57.8 uA |
+| ss | 0.3393 V | 9.787 kohm | 34.7 uA |
 
 Both lie inside tail_x1's 25 to 60 uA; the tt figure is near its top, which the replica bias is
 to bring to the stated swing's current.
