@@ -7,8 +7,8 @@ and the block, which are not built yet (`plan:doc:ci_full` in signoff/pending).
 ## Last landing
 
 Run: `.ci/run` on a clean clone with an empty HOME, pinned to 2 cores (`taskset -c 0,1`), on
-commit 94f032a, 2026-12-19 (total 2 min 4 s wall clock). A clone with no `../shared` beside it
-reports signoff's lock check as N/A.
+commit 94f032a, 2026-12-19 (total 2 min 4 s wall clock). In that clone signoff's lock check had
+nothing to compare and reported N/A.
 
 | step | time |
 |---|---|
