@@ -171,7 +171,6 @@ def test_written_files_say_which_command_made_them():
 
 
 def test_registered_pcell_library_draws_the_same_cell(lib):
-    import klayout.db as db
     ly = db.Layout()
     ly.technology_name = "sg13g2"
     pc = ly.create_cell("ev_cml_inv", "evencurrent", {"tail_nf": 2})
