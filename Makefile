@@ -63,11 +63,11 @@ extract: cells views
 	rm -rf build/extracted build/extract
 	$(SIGNOFF) extract signoff/evencurrent.toml --to build/extracted --out build/extract
 
-# Liberty at tt and ss, the Verilog models' specify delays and the measured table, into
+# Liberty at tt, ss and ff, the Verilog models' specify delays and the measured table, into
 # build/views; the table's kpex rows are the one run here, none left from earlier runs
 char: extract
 	rm -rf build/char/*/*/kpex
-	$(PY) -m evencurrent.char --all --corners tt,ss -j $(JOBS)
+	$(PY) -m evencurrent.char --all --corners tt,ss,ff -j $(JOBS)
 	$(PY) -m evencurrent.char ev_cml_inv_x1 --corners tt --pex klayout-pex
 
 # the routed block: OpenROAD-flow-scripts on ev_site rows, into build/block

@@ -16,6 +16,9 @@ xreg vt_reg vb_reg vdd vss ev_bias_rep
 xcell_reg vdd a_n y_reg y_n_reg vt_reg vb_reg vdd vss ev_cml_inv_x1
 iac_reg 0 vt_reg dc 0 ac 1
 
+* the level every cell is characterised at
+vlevel vtail_level 0 {vtail}
+
 * the loop killed by an AC ground on the replica's output x, for the loop gain
 xopen vt_open vb_open vdd vss ev_bias_rep
 xcell_open vdd a_n y_open y_n_open vt_open vb_open vdd vss ev_cml_inv_x1
@@ -40,6 +43,8 @@ tran 0.1n 1u
 let vtail_v = v(vt_reg)[0]
 let vbias_v = v(vb_reg)[0]
 print vtail_v vbias_v
+let vtail_error_mv = 1000 * (vtail_v - v(vtail_level)[0])
+print vtail_error_mv
 set vtail_reg = "$&vtail_v"
 let outside = abs(v(vtail) - vtail_v) gt 0.01 * vtail_v
 let t_last = vecmax(time * outside)

@@ -168,10 +168,11 @@ def test_term_swing_takes_the_least_and_the_greatest_of_four_edges(tmp_path, swi
 LOOP = dict(gm1=100e-6, ro=1e6, cc=1e-12, gm2=400e-6, rl=10e3, c2=1e-18, gt=400e-6)
 
 
-def bias_deck(loop, extra="", x_node="x"):
+def bias_deck(loop, extra="", x_node="x", vtail_param=0.5):
     """The bias bench on a linear loop: an OTA of transconductance gm1 into ro and cc at
     VTAIL, from the replica output x (rl from VDD, c2) against VDD * 2/3; the replica's tail
-    draws gm2 VTAIL from x; the x1 cell draws gt VTAIL. extra: top-level lines."""
+    draws gm2 VTAIL from x; the x1 cell draws gt VTAIL. extra: top-level lines; vtail_param:
+    the corner's vtail parameter."""
     cells = "\n".join([
         ".subckt ev_bias_rep VTAIL VBIAS VDD VSS",
         "bref ref VSS v=v(VDD)*2/3",
@@ -182,7 +183,7 @@ def bias_deck(loop, extra="", x_node="x"):
         "bvbias VBIAS VSS v=v(VDD)/2", ".ends",
         ".subckt ev_cml_inv_x1 A A_N Y Y_N VTAIL VBIAS VDD VSS",
         f"gtail VDD VSS VTAIL VSS {loop['gt']}", ".ends",
-        ".param vdd=1.2", extra, ""])
+        ".param vdd=1.2", f".param vtail={vtail_param}", extra, ""])
     return spliced("bias.sp", cells)
 
 
@@ -235,6 +236,14 @@ def test_bias_tail_current_and_levels_are_the_hand_loops(tmp_path):
     assert fig["vbias_v"][0] == pytest.approx(0.6, rel=1e-3), out
     assert fig["i_tail_x1_ua"][0] == pytest.approx(1e6 * LOOP["gt"] * vtail, rel=1e-3), out
     assert fig["tail_ramp_change_pct"][0] == pytest.approx(0, abs=0.01), out
+
+
+@pytest.mark.parametrize("offset_mv", [-7.0, 3.0])
+def test_bias_vtail_error_is_the_regulated_level_less_the_param(tmp_path, offset_mv):
+    vtail, _, _, _ = loop_hand(LOOP)
+    param = round(vtail - offset_mv / 1e3, 6)
+    fig, out = ngspice(bias_deck(LOOP, vtail_param=param), str(tmp_path))
+    assert fig["vtail_error_mv"][0] == pytest.approx(offset_mv, abs=0.01), out
 
 
 @pytest.mark.parametrize("t_s10,t_s1", [(0.79e-6, 2.39e-6), (0.3e-6, 1.5e-6)])

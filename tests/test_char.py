@@ -66,23 +66,42 @@ def test_garbled_point_lacks_its_measures(spec):
 
 # ---- the grid
 
-@pytest.mark.parametrize("slews,loads,wide", [
-    ((0.019, 0.0467, 0.0733, 0.1), config.LOADS, False),
-    ((0.02, 0.0467, 0.0733, 0.101), config.LOADS, False),
-    (config.SLEWS, (0.0009, 0.004, 0.007, 0.01), False),
-    (config.SLEWS, (0.001, 0.004, 0.007, 0.0101), False),
-    (config.SLEWS, (0.001, 0.014, 0.027, 0.0401), True),
-    (config.SLEWS, (0.001, 0.004, 0.01), False),
-    ((0.02, 0.0733, 0.0467, 0.1), config.LOADS, False),
+@pytest.mark.parametrize("slews,loads", [
+    ((0.016, 0.03, 0.06), config.LOADS),
+    ((0.0, 0.03, 0.06, 0.1), config.LOADS),
+    (config.SLEWS_CML, (0.001, 0.006, 0.003, 0.01)),
+    (config.SLEWS_CML, (0.001, 0.003, 0.003, 0.01)),
 ])
-def test_axis_just_past_an_end_or_out_of_order_fails(slews, loads, wide):
+def test_axis_too_short_out_of_order_or_from_zero_fails(slews, loads):
     with pytest.raises(EvError):
-        config.check_axes(slews, loads, wide)
+        config.check_axes(slews, loads)
 
 
-def test_the_axes_in_use_span_their_ranges():
-    config.check_axes(config.SLEWS, config.LOADS, False)
-    config.check_axes(config.SLEWS, config.LOADS_WIDE, True)
+def test_the_axes_in_use_are_uneven_and_reach_the_slowest_line():
+    for slews in (config.SLEWS_CML, config.SLEWS_CMOS):
+        config.check_axes(slews, config.LOADS)
+        steps = [b - a for a, b in zip(slews, slews[1:])]
+        assert max(steps) > 5 * min(steps)
+    assert config.SLEWS_CMOS[0] < 0.012
+    assert config.LOADS_WIDE[-1] >= 0.04
+
+
+def test_each_cell_takes_the_axis_of_its_inputs_kind():
+    specs = config.logic_cells(ROOT)
+    assert specs["ev_cml_inv_x1"].slews == config.SLEWS_CML
+    assert specs["ev_cml2cmos_x1"].slews == config.SLEWS_CML
+    assert specs["ev_cmos2cml_x1"].slews == config.SLEWS_CMOS
+    assert specs["ev_cml_drv_x1"].loads == config.LOADS_WIDE
+    assert specs["ev_cml_inv_x1"].loads == config.LOADS
+    assert specs["ev_cml2cmos_x1"].output_kind("Y") == "cmos"
+    assert specs["ev_cmos2cml_x1"].output_kind("Y_N") == "cml"
+
+
+def test_between_point_is_the_middle_of_the_middle_interval():
+    s, c, i, j = config.between_point((1, 2, 4, 8, 16), (1, 3, 6, 10))
+    assert (s, c, i, j) == (3, 4.5, 1, 1)
+    s, c, i, j = config.between_point((1, 2, 4, 8, 16, 32), (1, 3, 6, 15, 40))
+    assert (s, c, i, j) == (6, 4.5, 2, 1)
 
 
 # ---- measures of one point
@@ -110,6 +129,134 @@ def test_edge_times_delay_and_slew_from_the_related_input(spec):
     rises, delay, slew, swing = measure.edge(point_values(), "A", "Y", 1, "x")
     assert (rises, swing) == (False, pytest.approx(0.4))
     assert delay == pytest.approx(40e-12) and slew == pytest.approx(80e-12)
+
+
+# ---- the check between grid points
+
+AXES = ((0.01, 0.02, 0.04, 0.08), (0.001, 0.003, 0.006, 0.01))
+
+
+def timed_values(delay_ps, slew_ps):
+    """A point of ev_cml_inv_x1 whose every edge has the given delay and 20-80% time."""
+    v = point_values()
+    for name in ("y", "y_n"):
+        for k, t in ((1, 3.2e-10), (2, 2.32e-9)):
+            v[f"out{k}_20_{name}"] = t + (delay_ps - slew_ps / 2) * 1e-12
+            v[f"out{k}_50_{name}"] = t + delay_ps * 1e-12
+            v[f"out{k}_80_{name}"] = t + (delay_ps + slew_ps / 2) * 1e-12
+    return v
+
+
+def flat_arcs(spec, delay_ps, slew_ps, bent=None):
+    """Tables that hold one value everywhere; bent = (kind, factor) scales one table's
+    corners around the check point, so that the interpolation there is the value times
+    factor."""
+    n, m = len(AXES[0]), len(AXES[1])
+    arcs = []
+    for rel, out, sense in spec.arcs:
+        a = {"related": rel, "output": out, "sense": sense}
+        for kind in ("cell_rise", "cell_fall", "rise_transition", "fall_transition"):
+            v = (delay_ps if kind.startswith("cell") else slew_ps) / 1e3
+            if bent and bent[0] == kind and out == "Y":
+                v *= bent[1]
+            a[kind] = [[v] * m for _ in range(n)]
+        arcs.append(a)
+    return arcs
+
+
+@pytest.mark.parametrize("kind", ["cell_rise", "fall_transition"])
+@pytest.mark.parametrize("factor,passes", [(1.049, True), (1.051, False), (0.951, True),
+                                           (0.949, False)])
+def test_between_check_holds_tables_to_5_percent(spec, kind, factor, passes):
+    points = {"between": timed_values(60.0, 80.0)}
+    arcs = flat_arcs(spec, 60.0, 80.0, (kind, factor))
+    if passes:
+        out = measure.between(points, spec, arcs, *AXES, 1.2, "x")
+        worst = max(out, key=lambda r: abs(r["table_ns"] - r["ngspice_ns"]))
+        assert (worst["kind"], worst["output"]) == (kind, "Y")
+        assert worst["table_ns"] * 1e3 == pytest.approx(
+            (60.0 if kind.startswith("cell") else 80.0) * factor, abs=1e-6)
+    else:
+        with pytest.raises(EvError, match=f"{kind} of A to Y"):
+            measure.between(points, spec, arcs, *AXES, 1.2, "x")
+
+
+@pytest.mark.parametrize("table_ps,passes", [(11.9, True), (12.1, False), (8.1, True),
+                                             (7.9, False)])
+def test_between_check_takes_2_ps_for_short_delays(spec, table_ps, passes):
+    points = {"between": timed_values(10.0, 80.0)}
+    arcs = flat_arcs(spec, 10.0, 80.0, ("cell_fall", table_ps / 10.0))
+    if passes:
+        measure.between(points, spec, arcs, *AXES, 1.2, "x")
+    else:
+        with pytest.raises(EvError, match="beyond 5% or 2 ps"):
+            measure.between(points, spec, arcs, *AXES, 1.2, "x")
+
+
+def test_between_check_without_its_run_fails(spec):
+    with pytest.raises(EvError, match="no run between grid points"):
+        measure.between({(0, 0): point_values()}, spec, flat_arcs(spec, 60.0, 80.0), *AXES,
+                        1.2, "x")
+
+
+def test_interpolation_is_bilinear_and_refuses_a_point_outside():
+    table = [[1.0, 2.0], [3.0, 5.0]]
+    assert measure.interpolate(table, (0.0, 1.0), (0.0, 1.0), 0.5, 0.5) == pytest.approx(2.75)
+    assert measure.interpolate(table, (0.0, 1.0), (0.0, 1.0), 1.0, 0.25) == pytest.approx(3.5)
+    with pytest.raises(EvError, match="outside the table"):
+        measure.interpolate(table, (0.0, 1.0), (0.0, 1.0), 1.01, 0.5)
+
+
+# ---- the axes against the transitions the library gives
+
+def coverage_pieces(specs, largest):
+    """Pieces whose transition tables are flat at 0.1 ns but for largest: {cell: ns}, the
+    greatest entry of its first arc's rise_transition."""
+    out = {}
+    for name, s in specs.items():
+        arcs = []
+        for k, (rel, o, _) in enumerate(s.arcs):
+            rise = [[0.1] * len(s.loads) for _ in s.slews]
+            if k == 0 and name in largest:
+                rise[-1][-1] = largest[name]
+            arcs.append({"related": rel, "output": o, "rise_transition": rise,
+                         "fall_transition": [[0.1] * len(s.loads) for _ in s.slews]})
+        out[name] = {"slews": list(s.slews), "arcs": arcs}
+    return out
+
+
+@pytest.mark.parametrize("cells", [("ev_cml_drv_x1", "ev_cml_inv_x1"),
+                                   ("ev_cml_inv_x1", "ev_cml_drv_x1")])
+def test_coverage_takes_the_slowest_cml_output_in_either_order(cells):
+    specs = config.logic_cells(ROOT)
+    end = config.SLEWS_CML[-1]
+    merge.check_coverage(specs, coverage_pieces(specs, {cells[0]: end - 0.001,
+                                                        cells[1]: end - 0.01}), "tt")
+    with pytest.raises(EvError, match=f"{cells[0]}'s output Y reaches a transition of "
+                                      f"{(end + 0.001) * 1e3:.1f} ps"):
+        merge.check_coverage(specs, coverage_pieces(specs, {cells[0]: end + 0.001,
+                                                            cells[1]: end - 0.01}), "tt")
+
+
+def test_coverage_holds_a_cmos_output_to_the_cmos_axis():
+    specs = config.logic_cells(ROOT)
+    end = config.SLEWS_CMOS[-1]
+    merge.check_coverage(specs, coverage_pieces(specs, {"ev_cml2cmos_x1": end - 0.001}), "ss")
+    with pytest.raises(EvError, match="past the .* end of ev_cmos2cml_x1's CMOS input axis"):
+        merge.check_coverage(specs, coverage_pieces(specs, {"ev_cml2cmos_x1": end + 0.001}),
+                             "ss")
+
+
+def test_built_tables_stay_inside_their_axes():
+    """The pieces of every corner: the check that the merge makes, on what was built."""
+    specs = config.logic_cells(ROOT)
+    for corner in config.corners(ROOT):
+        ps = {n: merge.read_piece(ROOT, n, corner) for n in specs}
+        if not all(ps.values()):
+            pytest.fail(f"build/char lacks pieces at {corner}: run `make all` before this test")
+        merge.check_coverage(specs, ps, corner)
+        for name, p in ps.items():
+            assert p["between"], name
 
 
 def test_energy_is_the_supplys_less_leakage_less_cv2_shared_by_the_outputs(spec):
@@ -167,7 +314,7 @@ def project_copy(tmp_path, netlists=True):
     (["ev_nocell"], "unknown cell 'ev_nocell'; cells with logic: ev_cml2cmos_x1"),
     (["ev_term"], "ev_term has no logic: it has benches, not arcs"),
     (["ev_bias_rep"], "ev_bias_rep has no logic"),
-    ([CELL, "--corners", "ff"], "unknown corner 'ff'; corners: tt, ss"),
+    ([CELL, "--corners", "sf"], "unknown corner 'sf'; corners: tt, ss, ff"),
     ([], "name cells or give --all"),
     ([CELL, "-j", "0"], "-j 0"),
 ])
@@ -211,11 +358,49 @@ def test_module_runs_as_a_command():
 
 def test_decks_use_one_ngspice_session_with_every_grid_point(spec):
     corner = config.corners(ROOT)["tt"]
-    text = benches.deck(spec, corner, ["net.spice"], "/opt/pdk", config.SLEWS, config.LOADS,
+    text = benches.deck(spec, corner, ["net.spice"], "/opt/pdk", spec.slews, spec.loads,
                         "caps.sp")
-    assert text.count("\ntran ") == 1 + len(config.SLEWS) * len(config.LOADS)
-    assert text.count("echo @point") == len(config.SLEWS) * len(config.LOADS)
-    assert "vstandin VTAIL VSS 0.74" in text
+    assert text.count("\ntran ") == 2 + len(spec.slews) * len(spec.loads)
+    assert text.count("echo @point") == len(spec.slews) * len(spec.loads)
+    assert text.count("echo @between") == 1
+    assert "vbias_vtail VTAIL VSS 0.68\n" in text
+    assert "vbias_vbias VBIAS VSS 0.339\n" in text
+    assert "0.74" not in text
+
+
+@pytest.mark.parametrize("corner,vtail,vbias", [("ss", 0.735, 0.24), ("ff", 0.64, 0.478)])
+def test_bias_pins_take_each_corners_params(spec, corner, vtail, vbias):
+    c = config.corners(ROOT)[corner]
+    text = benches.deck(spec, c, ["net.spice"], "/opt/pdk", spec.slews, spec.loads,
+                        "caps.sp")
+    assert f"vbias_vtail VTAIL VSS {vtail:g}\n" in text
+    assert f"vbias_vbias VBIAS VSS {vbias:g}\n" in text
+    caps = benches.caps_circuit(spec, c, ["net.spice"], "/opt/pdk")
+    assert f"vstep_vtail VTAIL VSS pwl(0 {vtail:g} 0.1n {vtail:g} 0.12n {vtail + 0.02:g})" in caps
+
+
+def test_open_bias_pin_gets_a_resistor_and_no_source():
+    s = config.CellSpec(CELL, {"bias": {"VTAIL": "open", "VBIAS": "vbias / 2"}},
+                        config.logic_cells(ROOT)[CELL].mod)
+    lines = benches.fixture_lines(s, config.corners(ROOT)["tt"])
+    assert lines == ["vbias_vbias VBIAS VSS 0.1695", "ropen_vtail VTAIL VSS 1g"]
+
+
+@pytest.mark.parametrize("expr,value", [("vtail", 0.68), ("vdd - 0.4", 0.8), (0.5, 0.5),
+                                        ("vbias * 2 - vtail", -0.002)])
+def test_levels_are_arithmetic_on_vdd_and_the_params(expr, value):
+    c = config.corners(ROOT)["tt"]
+    assert config.evaluate(expr, c["vdd"], c["params"]) * 1e3 == pytest.approx(value * 1e3,
+                                                                                 abs=1e-9)
+
+
+@pytest.mark.parametrize("expr,word", [("vtial", "names vtail"), ("__import__('os')", "not a number"),
+                                       ("vdd -", "can't be evaluated"), (True, "not a number"),
+                                       ("vtail", "names vtail")])
+def test_bad_level_fails_naming_what_is_valid(expr, word):
+    params = {} if expr == "vtail" else {"vtail": 0.68}
+    with pytest.raises(EvError, match=word.split()[0]):
+        config.evaluate(expr, 1.2, params)
 
 
 def test_built_pieces_hold_every_grid_point():
@@ -224,10 +409,12 @@ def test_built_pieces_hold_every_grid_point():
         pytest.fail(f"{path} is missing: run `make all` before this test")
     with open(path) as f:
         p = json.load(f)
+    assert p["slews"] == list(config.SLEWS_CML) and p["loads"] == list(config.LOADS)
     for arc in p["arcs"]:
         for kind in ("cell_rise", "cell_fall", "rise_transition", "fall_transition"):
             rows = arc[kind]
-            assert len(rows) == 4 and all(len(r) == 4 and all(v > 0 for v in r) for r in rows)
+            assert len(rows) == len(p["slews"])
+            assert all(len(r) == len(p["loads"]) and all(v > 0 for v in r) for r in rows)
 
 
 # ---- the measured table
@@ -291,12 +478,12 @@ def built_pieces(tmp_path):
 def test_corners_merged_in_either_order_give_the_same_files(tmp_path):
     root = built_pieces(tmp_path)
     texts = []
-    for order in (["tt", "ss"], ["ss", "tt"]):
+    for order in (["tt", "ss", "ff"], ["ff", "ss", "tt"]):
         merge.merge(str(root), order)
         texts.append({n: (root / merge.TABLE_DIR / n).read_text()
                       for n in ("measured.csv", "measured.md")})
     assert texts[0] == texts[1]
-    assert texts[0]["measured.csv"].count(",magic,") == 2 * len(config.logic_cells(ROOT))
+    assert texts[0]["measured.csv"].count(",magic,") == 3 * len(config.logic_cells(ROOT))
 
 
 def test_table_with_a_missing_piece_fails(tmp_path):

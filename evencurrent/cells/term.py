@@ -13,7 +13,7 @@ DEFAULTS = {k: cml_inv.DEFAULTS[k] for k in PARAMS}
 
 VARIANTS = {"ev_term": {}}
 
-PINS = (("A", "INOUT"), ("A_N", "INOUT"), ("VTAIL", "INPUT"), ("VBIAS", "INPUT"),
+PINS = (("A", "INPUT"), ("A_N", "INPUT"), ("VTAIL", "INPUT"), ("VBIAS", "INPUT"),
         ("VDD", "INOUT"), ("VSS", "INOUT"))
 FUNCTION = {}
 VERILOG = {}

@@ -26,10 +26,7 @@ def cells_of(spec):
     names = [spec.name]
     if isinstance(spec, config.CellSpec):
         names.append(table.fo1_cell(spec))
-    for line in benches.fixture_lines(spec):
-        f = line.split()
-        if f and f[0][0] in "xX":
-            names.append(f[-1])
+    names += benches.fixture_cells(spec)
     return list(dict.fromkeys(names))
 
 
@@ -70,9 +67,8 @@ def run_job(spec, corner, root, pdk_root, pex="magic"):
     if os.path.exists(piece):
         os.remove(piece)
     netlists = netlists_of(spec, root, pex)
-    slews = config.SLEWS
-    loads = config.LOADS_WIDE if spec.wide else config.LOADS
-    config.check_axes(slews, loads, spec.wide)
+    slews, loads = spec.slews, spec.loads
+    config.check_axes(slews, loads)
     with open(os.path.join(folder, ".spiceinit"), "w") as f:
         f.write(spiceinit(pdk_root))
     with open(os.path.join(folder, "caps.sp"), "w") as f:
@@ -141,11 +137,13 @@ def characterise(log, spec, corner, slews, loads, where):
     """The piece of one cell and corner from its ngspice log."""
     vdd = corner["vdd"]
     points, bias = measure.blocks(log, where)
+    arcs = measure.tables(points, spec, slews, loads, vdd, where)
     return {
         "cell": spec.name, "corner": corner["name"], "vdd": vdd, "temp": corner["temp"],
         "slews": list(slews), "loads": list(loads), "outputs": list(spec.outputs),
         "table": table.parse(log, spec, where),
-        "arcs": measure.tables(points, spec, slews, loads, vdd, where),
+        "arcs": arcs,
+        "between": measure.between(points, spec, arcs, slews, loads, vdd, where),
         "caps": {p: list(c) for p, c in measure.input_caps(points, spec, vdd, where).items()},
         "bias_caps": measure.bias_caps(bias, where),
         "leakage": measure.leakage(points, spec, vdd, where),
@@ -165,7 +163,8 @@ def parse(argv):
     ap.add_argument("--all", action="store_true",
                     help="every cell: the logic cells' tables and the others' leakage and pin "
                          "capacitance")
-    ap.add_argument("--corners", default="tt,ss", help="comma-separated corners (default tt,ss)")
+    ap.add_argument("--corners", default="tt,ss,ff",
+                    help="comma-separated corners (default tt,ss,ff)")
     ap.add_argument("-j", "--jobs", type=int, default=1, help="ngspice runs at once")
     ap.add_argument("--pex", choices=PEX, default="magic",
                     help="the netlists: signoff's Magic extraction (default; the Liberty, the "

@@ -37,14 +37,26 @@ def _ramp(lo, hi, rising):
             f"{{{T2:g}+slew/0.6}} {a})")
 
 
-def fixture_lines(spec):
-    """The cell's signoff fixture, and a large resistor on each bias pin left open, which
-    ngspice needs for an operating point."""
+def fixture_lines(spec, corner):
+    """The cell's signoff fixture, a source on each bias pin at its level at the corner, and
+    a large resistor on each bias pin left open, which ngspice needs for an operating point."""
     lines = [ln.strip() for ln in spec.fixture.splitlines() if ln.strip()]
-    for pin, how in sorted(spec.bias.items()):
-        if how == "open" and not any(f" {pin} " in f" {ln} " for ln in lines):
+    for pin, level in sorted(spec.bias_levels(corner).items()):
+        if level is not None:
+            lines.append(f"vbias_{pin.lower()} {pin} VSS {level:.6g}")
+        elif not any(f" {pin} " in f" {ln} " for ln in lines):
             lines.append(f"ropen_{pin.lower()} {pin} VSS 1g")
     return lines
+
+
+def fixture_cells(spec):
+    """The subcircuits that the cell's fixture places."""
+    names = []
+    for line in spec.fixture.splitlines():
+        f = line.split()
+        if f and f[0][0] in "xX":
+            names.append(f[-1])
+    return names
 
 
 def circuit(spec, corner, netlists, pdk_root):
@@ -56,7 +68,8 @@ def circuit(spec, corner, netlists, pdk_root):
 def deck(spec, corner, netlists, pdk_root, slews, loads, caps_file, table_lines=()):
     """One ngspice session for one cell at one corner: for each slew and load a transient
     with the driver rising at T1 and falling at T2 (its complement opposite), every output
-    loaded; then, in caps_file's circuit, the bias pins' capacitance. Each point prints a
+    loaded, and one more at the check point between grid points; then, in caps_file's
+    circuit, the bias pins' capacitance. Each point prints a
     marker line and its raw measures; measure.py turns them into tables. Slews are in ns,
     loads in pF."""
     vdd = corner["vdd"]
@@ -64,7 +77,7 @@ def deck(spec, corner, netlists, pdk_root, slews, loads, caps_file, table_lines=
     lines = [f"* char: {spec.name} at {corner['name']}", *circuit(spec, corner, netlists, pdk_root),
              f".param slew={slews[0] * 1e-9:g}",
              " ".join([".param"] + [f"c_{o.lower()}=1e-21" for o in spec.outputs]),
-             *fixture_lines(spec)]
+             *fixture_lines(spec, corner)]
     for pin in spec.inputs:
         lo, hi = spec.input_levels(pin, vdd)
         lines.append(f"v{pin.lower()} {pin} 0 {_ramp(lo, hi, pin == d)}")
@@ -81,6 +94,14 @@ def deck(spec, corner, netlists, pdk_root, slews, loads, caps_file, table_lines=
                 lines.append(f"alterparam c_{o.lower()}={c * 1e-12:g}")
             lines += ["reset", f"tran 1p {T_STOP:g} 0 2p", f"echo @point slew={i} load={j}"]
             lines += point_measures(spec, vdd)
+
+    # the check point between grid points
+    s, c, _, _ = config.between_point(slews, loads)
+    lines.append(f"alterparam slew={s * 1e-9:g}")
+    for o in spec.outputs:
+        lines.append(f"alterparam c_{o.lower()}={c * 1e-12:g}")
+    lines += ["reset", f"tran 1p {T_STOP:g} 0 2p", "echo @between"]
+    lines += point_measures(spec, vdd)
 
     # the measured table's runs
     lines += list(table_lines)
@@ -100,23 +121,15 @@ BIAS_PINS = ("VTAIL", "VBIAS")
 
 def caps_circuit(spec, corner, netlists, pdk_root):
     """The cell held in its first legal state, each bias pin stepped by BIAS_STEP at 0.1 ns
-    from the level its fixture gives it (0 V where the fixture leaves it open)."""
+    from its bias level at the corner (0 V where it is left open)."""
     vdd = corner["vdd"]
-    fixture = fixture_lines(spec)
-    base = {}
-    kept = []
-    for ln in fixture:
-        f = ln.split()
-        if len(f) == 4 and f[0][0] in "vV" and f[1] in BIAS_PINS and f[2] == "VSS":
-            base[f[1]] = float(f[3])
-        elif len(f) == 4 and f[0].startswith("ropen_"):
-            continue
-        else:
-            kept.append(ln)
+    levels = spec.bias_levels(corner)
+    base = {pin: levels.get(pin) or 0.0 for pin in BIAS_PINS}
+    kept = [ln.strip() for ln in spec.fixture.splitlines() if ln.strip()]
     lines = [f"* char: {spec.name} bias pins at {corner['name']}",
              *circuit(spec, corner, netlists, pdk_root), *kept]
     for pin in BIAS_PINS:
-        v0 = base.get(pin, 0.0)
+        v0 = base[pin]
         lines.append(f"vstep_{pin.lower()} {pin} VSS pwl(0 {v0:g} 0.1n {v0:g} 0.12n "
                      f"{v0 + BIAS_STEP:g})")
     _, state = spec.states()[0]

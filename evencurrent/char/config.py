@@ -12,27 +12,34 @@ CONFIG = os.path.join("signoff", "evencurrent.toml")
 LIMITS = os.path.join("signoff", "evencurrent.limits.toml")
 EXTRACTED = os.path.join("build", "extracted")
 
-# input slew (ns) and load (pF) axes; cells that drive more take the wide load axis
-SLEWS = (0.02, 0.0467, 0.0733, 0.1)
-LOADS = (0.001, 0.004, 0.007, 0.01)
-LOADS_WIDE = (0.001, 0.014, 0.027, 0.04)
+# Input slew axes (ns), uneven, by the kind of input. Each ends past every transition that a
+# library output of its kind gives anywhere in its own tables (ev_cml_drv_x1 at 0.4 ns and
+# 40 fF gives 0.41 ns at ss), so a chain of library cells never leaves the axes; a CMOS axis
+# starts under the kit's inv_1 at ff (12 to 14 ps).
+SLEWS_CML = (0.016, 0.03, 0.06, 0.1, 0.2, 0.3, 0.5)
+SLEWS_CMOS = (0.008, 0.045, 0.13, 0.25, 0.5)
+
+# load axes (pF); cells that drive lines take the wide one
+LOADS = (0.001, 0.003, 0.006, 0.01)
+LOADS_WIDE = (0.001, 0.003, 0.006, 0.015, 0.04)
 WIDE = ("ev_cml2cmos_x1", "ev_cml_drv_x1")
 
-# the ranges the axes must span, ns and pF
-SLEW_RANGE = (0.02, 0.1)
-LOAD_RANGE = (0.001, 0.01)
-LOAD_RANGE_WIDE = (0.001, 0.04)
+# the characteriser's own check between grid points: 5%, or 2 ps where that is more
+BETWEEN_REL = 0.05
+BETWEEN_ABS = 0.002
 
 
-def check_axes(slews, loads, wide):
-    """Fail unless each axis has 4 rising points from one end of its range to the other."""
-    for name, axis, (lo, hi) in (("slew", slews, SLEW_RANGE),
-                                 ("load", loads, LOAD_RANGE_WIDE if wide else LOAD_RANGE)):
-        if len(axis) != 4 or any(b <= a for a, b in zip(axis, axis[1:])):
-            raise EvError(f"the {name} axis {list(axis)} is not 4 rising points")
-        if abs(axis[0] - lo) > 1e-9 or abs(axis[-1] - hi) > 1e-9:
-            raise EvError(f"the {name} axis runs from {axis[0]:g} to {axis[-1]:g}, not from "
-                          f"{lo:g} to {hi:g}")
+def check_axes(slews, loads):
+    """Fail unless each axis has at least 4 rising, positive points."""
+    for name, axis in (("slew", slews), ("load", loads)):
+        if len(axis) < 4 or axis[0] <= 0 or any(b <= a for a, b in zip(axis, axis[1:])):
+            raise EvError(f"the {name} axis {list(axis)} is not 4 or more rising points above 0")
+
+
+def between_point(slews, loads):
+    """The check point between grid points: the middle of each axis's middle interval."""
+    i, j = len(slews) // 2 - 1, len(loads) // 2 - 1
+    return (slews[i] + slews[i + 1]) / 2, (loads[j] + loads[j + 1]) / 2, i, j
 
 
 # the kit's thresholds: delays at 50%, slews from 20% to 80%
@@ -61,14 +68,20 @@ def corners(root=ROOT):
     return out
 
 
-def evaluate(expr, vdd):
-    """A level: a number or arithmetic on vdd, as signoff takes it."""
-    if isinstance(expr, (int, float)):
+def evaluate(expr, vdd, params=None):
+    """A level: a number or arithmetic on vdd and the corner's params, as signoff takes it."""
+    if isinstance(expr, (int, float)) and not isinstance(expr, bool):
         return float(expr)
-    if not re.fullmatch(r"[\d\s.+\-*/()vd]*", expr):
-        raise EvError(f"level {expr!r} is not a number or arithmetic on vdd")
+    names = {"vdd": vdd, **(params or {})}
+    if not isinstance(expr, str) or not re.fullmatch(r"[\w\s.+\-*/()]*", expr):
+        raise EvError(f"level {expr!r} is not a number or arithmetic on "
+                      f"{', '.join(sorted(names))}")
+    unknown = sorted(set(re.findall(r"[A-Za-z_]\w*", expr)) - set(names))
+    if unknown:
+        raise EvError(f"level {expr!r} names {', '.join(unknown)}, not one of "
+                      f"{', '.join(sorted(names))}")
     try:
-        return float(eval(expr, {"__builtins__": {}}, {"vdd": vdd}))
+        return float(eval(expr, {"__builtins__": {}}, names))
     except Exception:
         raise EvError(f"level {expr!r} can't be evaluated") from None
 
@@ -87,6 +100,12 @@ class CellSpec:
         self.fixture = entry.get("fixture", "")
         self.bias = entry.get("bias", {})
         self.wide = name in WIDE
+        self.cml_inputs = [p for p in self.inputs if p in self.levels]
+        if self.cml_inputs and len(self.cml_inputs) != len(self.inputs):
+            raise EvError(f"{name}: inputs {self.cml_inputs} have CML levels and the others "
+                          f"none; one cell takes one kind of input")
+        self.slews = SLEWS_CML if self.cml_inputs else SLEWS_CMOS
+        self.loads = LOADS_WIDE if self.wide else LOADS
         # the complement of each true input, driven opposite to it
         self.pairs = {p: p + "_N" for p in self.inputs if p + "_N" in self.inputs}
         self.arcs = []
@@ -97,9 +116,20 @@ class CellSpec:
             self.arcs.append((m.group(2), out, "negative_unate" if m.group(1) else
                               "positive_unate"))
 
+    def output_kind(self, pin):
+        """"cml" for an output with stated levels, else "cmos"."""
+        return "cml" if pin in self.levels else "cmos"
+
+    def input_kind(self):
+        return "cml" if self.cml_inputs else "cmos"
+
     def input_levels(self, pin, vdd):
         lo, hi = self.levels.get(pin, ["0", "vdd"])
         return evaluate(lo, vdd), evaluate(hi, vdd)
+
+    def bias_levels(self, corner):
+        """{bias pin: level in V, or None where the fixture leaves it open} at a corner."""
+        return bias_levels(self.bias, corner)
 
     def driver(self):
         """The true input that each characterisation run toggles; its complement follows."""
@@ -119,6 +149,17 @@ class CellSpec:
                 s[self.pairs[d]] = 1 - v
             out.append((" & ".join(p if s[p] else "!" + p for p in s).replace(" ", ""), s))
         return out
+
+
+def bias_levels(bias, corner):
+    """{pin: level in V, or None for "open"} of a [[cell]]'s bias table at a corner."""
+    out = {}
+    for pin, how in bias.items():
+        if how == "open":
+            out[pin] = None
+        else:
+            out[pin] = evaluate(how, corner["vdd"], corner.get("params"))
+    return out
 
 
 def logic_cells(root=ROOT):

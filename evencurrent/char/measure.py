@@ -15,7 +15,8 @@ LEAST_SWING = 0.05
 
 
 def blocks(text, where):
-    """{(slew, load): {measure: value}} and the bias block's values from an ngspice log;
+    """{(slew, load) or "between": {measure: value}} and the bias block's values from an
+    ngspice log;
     a failed measure, a missing end marker or a line after a marker that is neither a value
     nor ngspice's own chatter fails, naming where."""
     points = {}
@@ -27,6 +28,9 @@ def blocks(text, where):
         m = POINT.match(s)
         if m:
             current = points.setdefault(tuple(int(g) for g in m.groups()), {})
+            continue
+        if s == "@between":
+            current = points.setdefault("between", {})
             continue
         if s == "@bias":
             bias = current = {}
@@ -167,6 +171,51 @@ def tables(points, spec, slews, loads, vdd, where):
                     t[f"{edge_name}_transition"][i][j] = slew * 1e9
                     t[f"{edge_name}_power"][i][j] = energy * 1e12
         out.append({"related": rel, "output": o, "sense": sense, **t})
+    return out
+
+
+def interpolate(table, slews, loads, s, c):
+    """Bilinear interpolation in a [slew][load] table inside its axes, as STA reads it."""
+    if not (slews[0] <= s <= slews[-1] and loads[0] <= c <= loads[-1]):
+        raise EvError(f"slew {s:g} ns, load {c:g} pF lies outside the table")
+
+    def cell_of(axis, v):
+        k = min(max(i for i in range(len(axis) - 1) if axis[i] <= v), len(axis) - 2)
+        return k, (v - axis[k]) / (axis[k + 1] - axis[k])
+
+    i, u = cell_of(slews, s)
+    j, w = cell_of(loads, c)
+    return ((1 - u) * (1 - w) * table[i][j] + u * (1 - w) * table[i + 1][j]
+            + (1 - u) * w * table[i][j + 1] + u * w * table[i + 1][j + 1])
+
+
+def between(points, spec, arcs, slews, loads, vdd, where):
+    """The check between grid points: each arc's delays and transitions interpolated from its
+    tables against the run at config.between_point, within BETWEEN_REL or BETWEEN_ABS;
+    returns [{related, output, kind, table_ns, ngspice_ns}], or fails naming the worst."""
+    values = points.get("between")
+    if values is None:
+        raise EvError(f"{where}: the ngspice log has no run between grid points")
+    s, c, _, _ = config.between_point(slews, loads)
+    out = []
+    for a in arcs:
+        at = f"{where}, arc {a['related']} to {a['output']} between grid points"
+        p = point(values, spec, a["related"], a["output"], vdd, c * 1e-12, at)
+        for edge_name in ("rise", "fall"):
+            delay, slew, _ = p[edge_name]
+            for kind, sim in ((f"cell_{edge_name}", delay), (f"{edge_name}_transition", slew)):
+                out.append({"related": a["related"], "output": a["output"], "kind": kind,
+                            "table_ns": interpolate(a[kind], slews, loads, s, c),
+                            "ngspice_ns": sim * 1e9})
+    bad = [r for r in out if abs(r["table_ns"] - r["ngspice_ns"])
+           > max(config.BETWEEN_REL * abs(r["ngspice_ns"]), config.BETWEEN_ABS)]
+    if bad:
+        r = max(bad, key=lambda r: abs(r["table_ns"] - r["ngspice_ns"]))
+        raise EvError(f"{where}: between grid points (slew {s * 1e3:.1f} ps, load "
+                      f"{c * 1e3:.2f} fF) the tables give {r['kind']} of {r['related']} to "
+                      f"{r['output']} as {r['table_ns'] * 1e3:.2f} ps and ngspice "
+                      f"{r['ngspice_ns'] * 1e3:.2f} ps, beyond {config.BETWEEN_REL:.0%} or "
+                      f"{config.BETWEEN_ABS * 1e3:g} ps ({len(bad)} of {len(out)} figures)")
     return out
 
 

@@ -15,7 +15,8 @@ COMMAND = "python -m evencurrent.char"
 
 PARTS = ("lib", "tables", "verilog")
 
-# the specify delays: the tables' entries at this slew and load index (47 ps, 4 fF)
+# the specify delays: the tables' entries at this slew and load index (30 ps and 3 fF for a
+# CML input, 45 ps and 3 fF for a CMOS one)
 SPECIFY_AT = (1, 1)
 
 
@@ -49,6 +50,29 @@ def pieces(root, corner, cells):
     return out
 
 
+def check_coverage(specs, pieces, corner):
+    """Fail unless every transition that a library output gives anywhere in its tables lies
+    inside the slew axis of each input of its kind (CML or CMOS), so that a chain of library
+    cells is never timed past an axis."""
+    largest = {}
+    for name in sorted(specs):
+        for a in pieces[name]["arcs"]:
+            kind = specs[name].output_kind(a["output"])
+            v = max(max(row) for k in ("rise_transition", "fall_transition") for row in a[k])
+            if v > largest.get(kind, (0.0,))[0]:
+                largest[kind] = (v, name, a["output"])
+    for name in sorted(specs):
+        kind = specs[name].input_kind()
+        if kind not in largest:
+            continue
+        v, cell, out = largest[kind]
+        end = pieces[name]["slews"][-1]
+        if v >= end:
+            raise EvError(f"at {corner}, {cell}'s output {out} reaches a transition of "
+                          f"{v * 1e3:.1f} ps, past the {end * 1e3:g} ps end of {name}'s "
+                          f"{kind.upper()} input axis")
+
+
 def specify(piece):
     """[(related, output, rise ns, fall ns)] from a piece's tables."""
     i, j = SPECIFY_AT
@@ -72,6 +96,7 @@ def merge(root, corners, parts=PARTS):
     texts = {}
     for corner in corners if "lib" in parts else ():
         ps = pieces(root, corner, sorted(cells))
+        check_coverage(specs, ps, corner)
         name = f"evencurrent_{corner}"
         texts[os.path.join(root, LIB_DIR, name + ".lib")] = liberty.library(
             name, all_corners[corner], ps, areas, functions, COMMAND, directions)

@@ -34,7 +34,7 @@ def circuit(spec, corner, netlists, pdk_root):
     ramp = SLEW / 0.6
     lines = [f"* char: {spec.name} table runs at {corner['name']}",
              *benches.circuit(spec, corner, netlists, pdk_root),
-             f".param period={FO1_PERIOD:g} pol=0", *benches.fixture_lines(spec)]
+             f".param period={FO1_PERIOD:g} pol=0", *benches.fixture_lines(spec, corner)]
     for pin in spec.inputs:
         lo, hi = spec.input_levels(pin, vdd)
         a, b = (lo, hi) if pin == d else (hi, lo)
@@ -208,12 +208,17 @@ def md_text(rows, corners, command):
              f"and, from the Liberty tables, at 10 fF; the toggle rate is the highest "
              f"square-wave input frequency at which every output still swings "
              f"{TOGGLE_SHARE:.0%} of its DC swing. Inputs have {SLEW * 1e12:.0f} ps edges "
-             "(20 to 80%). VTAIL is the fixture's fixed 0.74 V.", "",
-             "| corner | process | VDD (V) | temperature (C) | resistors, capacitors |",
-             "|---|---|---|---|---|"]
+             "(20 to 80%). VTAIL and VBIAS are held at the corner's levels, those that ev_bias_rep "
+             "gives.", "",
+             "| corner | process | VDD (V) | temperature (C) | resistors, capacitors | "
+             "VTAIL, VBIAS (V) |",
+             "|---|---|---|---|---|---|"]
     for c in corners:
+        levels = ", ".join(f"{c['params'][k]:.3f}" if k in c.get("params", {}) else "none"
+                           for k in ("vtail", "vbias"))
         lines.append(f"| {c['name']} | {c['process']} | {c['vdd']:g} | {c['temp']:g} | "
-                     f"{c.get('res', 'typ')}, {c.get('cap', 'typ')} |")
+                     f"{c.get('res', 'typ')}, {c.get('cap', 'typ')} | "
+                     f"{levels} |")
     lines += ["", "| " + " | ".join(HEADINGS[c] for c in COLUMNS) + " |",
               "|" + "---|" * len(COLUMNS)]
     for r in sorted(rows, key=lambda r: (r["cell"], r["corner"], r["extraction"])):

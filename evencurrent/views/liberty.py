@@ -81,7 +81,8 @@ def cell(piece, area, functions, names):
         out += [f"    pin ({pin}) {{", '      direction : "input";',
                 f"      capacitance : {_n((rise + fall) / 2 * 1e12)};",
                 f"      rise_capacitance : {_n(rise * 1e12)};",
-                f"      fall_capacitance : {_n(fall * 1e12)};", "    }"]
+                f"      fall_capacitance : {_n(fall * 1e12)};",
+                f"      max_transition : {_n(slews[-1])};", "    }"]
     for pin in sorted(piece["bias_caps"]):
         out += [f"    pin ({pin}) {{", '      direction : "input";',
                 f"      capacitance : {_n(piece['bias_caps'][pin] * 1e12)};", "    }"]
