@@ -43,3 +43,14 @@ export POST_FLOORPLAN_TCL = $(BLOCK_HOME)/release_cells.tcl
 export PRE_RESIZE_TCL = $(BLOCK_HOME)/skip_resize.tcl
 export PRE_CTS_TCL = $(BLOCK_HOME)/skip_clock_tree.tcl
 export POST_DETAIL_PLACE_TCL = $(BLOCK_HOME)/fill.tcl
+
+# metal fill of the core, the margins and the top metals
+# The platform sets FILL_CONFIG after this file is read, so the rules are an override. Each
+# metal's fill space is set so that it lands near 50%, inside the kit's 35 to 60%. Metal3's
+# first shape, 5 x 4.8 um, fits the 4.84 um that a row's 5.68 um band between its bias tracks
+# leaves inside the 0.42 um spaces; its fill space stays under the 1.04 um between two bands,
+# because density_fill trims areas that lie closer than the fill space. The 3.9 um squares fit
+# the 3.96 um strips beside the core.
+export USE_FILL = 1
+override export FILL_CONFIG = $(BLOCK_HOME)/metal_fill.json
+export PRE_DENSITY_FILL_TCL = $(BLOCK_HOME)/metal_fill.tcl
