@@ -22,8 +22,8 @@ export PYTHONDONTWRITEBYTECODE := 1
 VIEW_DIRS := lef verilog spice lib tables
 JOBS ?= $(shell nproc)
 
-.PHONY: all setup kpex-venv cells views extract char block update-views check-template unit \
-  signoff parametric pending test clean
+.PHONY: all setup kpex-venv cells views extract char block density update-views check-template \
+  unit signoff parametric pending test clean
 
 all: cells views extract char check-template
 
@@ -73,6 +73,10 @@ char: extract
 # the routed block: OpenROAD-flow-scripts on ev_site rows, into build/block
 block: setup
 	PYTHON=$(PY) block/run.sh
+
+# the kit's density deck on the routed block; exits 1 while a density rule fails
+density: setup
+	$(PY) -m evencurrent.check.density build/block/6_final.gds --out build/density
 
 # copies the built views over the committed ones; commit the result
 update-views: all

@@ -3,15 +3,25 @@
 import glob
 import importlib.util
 import os
+import re
 import shutil
 import subprocess
 import sys
 
+import klayout.db as db
 import pytest
 
-from conftest import ROOT
+from conftest import CASES, ROOT, run_module
+from evencurrent import template
+from evencurrent.check import density
 
 FINAL_DEF = os.path.join(ROOT, "build", "block", "6_final.def")
+FINAL_GDS = os.path.join(ROOT, "build", "block", "6_final.gds")
+DENSITY_CASES = os.path.join(CASES, "density")
+
+# Activ and GatPoly density, which metal fill can't give: the chip's own filler
+# (the kit's sg13g2_filler_ActGatP) fills them
+FILL_CANNOT_MEET = ["AFil.g", "GFil.g"]
 CONFIG = os.path.join(ROOT, "signoff", "evencurrent.toml")
 LIBERTY = os.path.join(ROOT, "build", "views", "lib", "evencurrent_tt.lib")
 LEFS = sorted(glob.glob(os.path.join(ROOT, "build", "views", "lef", "*.lef")))
@@ -163,3 +173,135 @@ def test_flow_stops_without_liberty(tmp_path):
     assert status == 2
     assert "no Liberty at build/views/lib/evencurrent_tt.lib" in output
     assert not (root / "build" / "block").exists()
+
+
+# ---- metal fill and density
+
+def def_fills(path):
+    """{layer: {(x0, y0, x1, y1)}} of a DEF's FILLS, in database units."""
+    text = open(path).read()
+    section = re.search(r"^FILLS \d+ ;(.*?)^END FILLS", text, re.M | re.S)
+    assert section, f"{path} has no FILLS"
+    fills = {}
+    for layer, *box in re.findall(r"- LAYER (\w+) RECT \( (\d+) (\d+) \) \( (\d+) (\d+) \)",
+                                  section[1]):
+        fills.setdefault(layer, set()).add(tuple(int(v) for v in box))
+    return fills
+
+
+def gds_fills(path, layers):
+    """{layer: {(x0, y0, x1, y1)}} of the fill datatype of a GDS's top cell."""
+    layout = db.Layout()
+    layout.read(path)
+    top = layout.top_cell()
+    fills = {}
+    for name, number in layers.items():
+        region = db.Region(top.begin_shapes_rec(layout.layer(number, 22)))
+        fills[name] = {(b.left, b.bottom, b.right, b.top)
+                       for b in (p.bbox() for p in region.each())}
+    return fills
+
+
+LAYERS = {"Metal1": 8, "Metal2": 10, "Metal3": 30, "Metal4": 50, "Metal5": 67,
+          "TopMetal1": 126, "TopMetal2": 134}
+
+
+def test_every_metal_is_filled_and_odb_and_gds_agree(block):
+    in_def = def_fills(FINAL_DEF)
+    in_gds = gds_fills(FINAL_GDS, LAYERS)
+    print({layer: len(boxes) for layer, boxes in in_def.items()})
+    assert sorted(in_def) == sorted(LAYERS)
+    assert in_def == in_gds
+
+
+def test_metal3_fill_sits_between_the_bias_tracks_of_every_row(block):
+    text = open(FINAL_DEF).read()
+    rows = [int(y) for y in re.findall(r"^ROW \S+ ev_site \d+ (\d+) ", text, re.M)]
+    low = min(template.VTAIL_Y, template.VBIAS_Y) + template.TRACK_WIDTH / 2
+    high = max(template.VTAIL_Y, template.VBIAS_Y) - template.TRACK_WIDTH / 2
+    fills = def_fills(FINAL_DEF)["Metal3"]
+    counts = []
+    for y in rows:
+        band = (y + round(low * 1000), y + round(high * 1000))
+        counts.append(sum(1 for _, y0, _, y1 in fills if band[0] <= y0 and y1 <= band[1]))
+    print(f"{len(rows)} rows, Metal3 fills between their tracks: {counts}")
+    assert rows and all(counts)
+
+
+def test_density_of_the_final_block(tmp_path):
+    if not os.path.exists(FINAL_GDS):
+        pytest.fail(f"{FINAL_GDS} is missing: run `make block` before this test")
+    result = density.run(FINAL_GDS, str(tmp_path / "density"), threads=2)
+    density.show(result)
+    assert sorted(result.failing()) == FILL_CANNOT_MEET
+
+
+def judge_case(name):
+    return run_module(["evencurrent.check.density", "--report",
+                       os.path.join(DENSITY_CASES, name + ".lyrdb")])
+
+
+def test_density_clean_report_passes():
+    status, output = judge_case("clean")
+    print(output)
+    assert status == 0 and "all 5 rules pass" in output
+
+
+def test_density_report_with_a_violation_fails():
+    status, output = judge_case("violation")
+    print(output)
+    assert status == 1
+    assert re.search(r"M1\.j\s+FAIL\s+20\.00%\s+min 35\.00%", output)
+    assert "1 of 5 rules fail: M1.j" in output
+
+
+@pytest.mark.parametrize("case,message", [
+    ("missing", "no report at"),
+    ("garbled", "is not a report the check can read"),
+    ("unfinished", "the deck did not finish"),
+])
+def test_density_report_that_cant_be_read_fails(case, message):
+    status, output = judge_case(case)
+    print(output)
+    assert status == 2 and message in output
+
+
+def test_density_report_and_log_that_disagree_fail(tmp_path):
+    shutil.copy(os.path.join(DENSITY_CASES, "clean.lyrdb"), tmp_path / "case.lyrdb")
+    shutil.copy(os.path.join(DENSITY_CASES, "violation.log"), tmp_path / "case.log")
+    status, output = run_module(["evencurrent.check.density", "--report",
+                                 str(tmp_path / "case.lyrdb")])
+    print(output)
+    assert status == 2 and "M1.j: Metal1 is 20.00% against min 35.00%, but the report lacks it" \
+        in output
+
+
+def small_gds(tmp_path):
+    layout = db.Layout()
+    cell = layout.create_cell("case")
+    cell.shapes(layout.layer(8, 0)).insert(db.Box(0, 0, 10000, 10000))
+    path = str(tmp_path / "case.gds")
+    layout.write(path)
+    return path
+
+
+def test_density_of_a_missing_gds_fails(tmp_path):
+    status, output = run_module(["evencurrent.check.density", str(tmp_path / "none.gds"),
+                                 "--out", str(tmp_path / "out")])
+    print(output)
+    assert status == 2 and "no GDS at" in output
+
+
+@pytest.mark.parametrize("runner,message", [
+    ("raise RuntimeError('the deck stopped')", "the kit's DRC runner wrote no report (exit 1)"),
+    ("import sys\nsys.exit(3)", "the kit's DRC runner crashed (exit 3)"),
+])
+def test_density_deck_that_crashes_fails(tmp_path, runner, message):
+    kit = tmp_path / "kit"
+    deck = kit / "ihp-sg13g2" / density.RUNNER
+    deck.parent.mkdir(parents=True)
+    deck.write_text(runner + "\n")
+    status, output = run_module(["evencurrent.check.density", small_gds(tmp_path),
+                                 "--out", str(tmp_path / "out")], env={"PDK_ROOT": str(kit)})
+    print(output)
+    assert status == 2 and message in output
