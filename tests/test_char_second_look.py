@@ -1,6 +1,7 @@
 """Second look at the characterisation"""
 
 import json
+import math
 import os
 import re
 import shutil
@@ -124,30 +125,73 @@ def table_row(cell, corner="tt", extraction="magic"):
 
 def extracted_y_load():
     """Y's load resistance (ohm) from Magic's netlist of ev_cml_inv_x1, by the rppd model's
-    hand constants, and Y's wiring capacitance (F)."""
-    from test_bench_second_look import r_segment, rppd_path, wiring_c
-    with open(os.path.join(ROOT, "build", "extracted", "ev_cml_inv_x1.spice")) as f:
+    hand constants."""
+    from test_bench_second_look import r_segment, rppd_path
+    path = os.path.join(ROOT, "build", "extracted", "ev_cml_inv_x1.spice")
+    if not os.path.exists(path):
+        pytest.fail(f"{path} is missing: run `make all` before this test")
+    with open(path) as f:
         net = f.read()
-    segments = rppd_path(net, "VDD", "Y")
-    return sum(r_segment(w, l) for w, l in segments), wiring_c(net, "Y")
+    return sum(r_segment(w, l) for w, l in rppd_path(net, "VDD", "Y"))
 
 
 def test_table_static_current_is_the_swing_over_the_extracted_load():
-    r, _ = extracted_y_load()
+    r = extracted_y_load()
     row = table_row("ev_cml_inv_x1")
     assert row["i_static_ua"] * 1e-6 == pytest.approx(row["swing_y_v"] / r, rel=0.10)
 
 
-@pytest.mark.xfail(strict=True, reason="listed miss: the table's toggle rate lies a factor of 2.1 "
-                   "under the one-RC-node estimate (signoff/pending)")
-def test_table_toggle_rate_is_within_a_factor_of_2_of_one_rc_node():
-    """Hand estimate: a single RC node reaches 90% of its swing in half a period at
-    f = 1 / (2 x 2.3 R C); R from the extracted load, C Y's wiring and one x1 input (the
-    Liberty's capacitance of A)."""
-    r, c_wire = extracted_y_load()
-    c_in = sum(piece("ev_cml_inv_x1")["caps"]["A"]) / 2
-    hand = 1 / (2 * 2.3 * r * (c_wire + c_in)) / 1e9
+def table_node(folder):
+    """The whole node's parts on Y and Y_N (fF) of ev_cml_inv_x1 as the measured table runs
+    it at tt: the characteriser's own header, netlists and fixture, the inputs swinging
+    between the cell's levels, the outputs by the table's DC swing, and one x1 input (the
+    table's fan-out) as the load; and that swing (V)."""
+    from evencurrent.char import benches, config
+    from evencurrent.char.__main__ import netlists_of
+    from evencurrent.errors import EvError
+    from test_bench_second_look import node_parts
+    spec = config.logic_cells()["ev_cml_inv_x1"]
+    corner = config.corners()["tt"]
+    try:
+        netlists = netlists_of(spec, ROOT)
+    except EvError as e:
+        pytest.fail(str(e))
+    with open(netlists[0]) as f:
+        net = f.read()
+    pdk = os.environ["PDK_ROOT"]
+    prelude = [*benches.circuit(spec, corner, netlists, pdk), *benches.fixture_lines(spec)]
+    row = table_row("ev_cml_inv_x1")
+    swing = (row["swing_y_v"] + row["swing_y_n_v"]) / 2
+    if not 0.1 < swing < 1.0:
+        pytest.fail(f"the table's swing of ev_cml_inv_x1 at tt is {swing} V")
+    lo, hi = spec.input_levels("A", corner["vdd"])
+    parts = node_parts(net, prelude, benches.header(corner, pdk), corner["vdd"], swing, hi - lo,
+                       folder)
+    return parts, swing
+
+
+# The inputs' charge through the wiring and the pair's gate, a tenth of the node, counts as a
+# Miller charge, but in the periodic state it may only kick the node at the input's edges.
+TOGGLE_REL = 0.15
+
+
+def test_table_toggle_rate_is_one_rc_node(tmp_path):
+    """Hand estimate: a one-pole node driven by a square wave of period T settles into a
+    periodic state in which each half period takes it from -a towards +S/2, S its DC swing,
+    and ends at +a: S/2 - (S/2 + a) exp(-T / 2RC) = a, so it swings 2a = S tanh(T / 4RC).
+    It keeps 90% of S down to T = 4 atanh(0.9) R C = 5.89 R C, so the toggle rate is
+    1 / (5.89 R C). R is the extracted load, C the whole node of the output with more of it,
+    since the table's rate is the one at which every output keeps 90%."""
+    from test_bench_second_look import describe
+    r = extracted_y_load()
+    parts, swing = table_node(str(tmp_path))
+    c = max(sum(p.values()) for p in parts.values())
+    hand = 1 / (4 * math.atanh(0.9) * r * c * 1e-15) / 1e9
     toggle = table_row("ev_cml_inv_x1")["toggle_ghz"]
     print(f"\ntoggle rate {toggle:.3f} GHz, hand estimate {hand:.3f} GHz (R {r:.0f} ohm, "
-          f"C {(c_wire + c_in) * 1e15:.2f} fF)")
-    assert hand / 2 <= toggle <= hand * 2
+          f"C {c:.2f} fF, swing {swing:.4f} V)\n" + describe(parts))
+    assert toggle == pytest.approx(hand, rel=TOGGLE_REL)
+
+    # refuse a factor of 2
+    assert toggle != pytest.approx(2 * hand, rel=TOGGLE_REL)
+    assert toggle != pytest.approx(hand / 2, rel=TOGGLE_REL)
