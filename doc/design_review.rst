@@ -77,3 +77,40 @@ hold Y under 0.1 V at equal inputs and the offset under 150 mV over 30 mismatch 
 the offset ran from 39.8 to 96.8 mV (commit ef09f16, ``signoff sim signoff/evencurrent.toml
 c2c_offset``). The dynamic cells are not drawn, so the converter is not yet tested behind one;
 the case stays in ``signoff/pending`` for that part.
+
+Third review: the bias levels, the ff corner and the model rules
+================================================================
+
+A third reading of the plan, against the figures measured on the first cells. Each case below
+is the review's own finding with the figure it reported; the last column names the test or run
+of this project that covers it, or the ``signoff/pending`` row that holds it while its part is
+not built. Figures in the second column were reported by the review and are not rerun here
+unless the last column says so.
+
+====  ======================================================================  ============================================================================
+case  finding                                                                 covered by
+====  ======================================================================  ============================================================================
+T1    The demonstrator's netlist in OpenSTA books switching power on VTAIL    not built: ``plan:study:demonstrator_bias_activity``. The bias nets must
+      and VBIAS, because ev_bias_rep's outputs have no function and take the  carry zero activity, and the CML section's report must equal its cells'
+      inputs' activity: 4.0 to 39.9 uW from activity 0.1 to 1.0, +6.7% on    leakage, ev_bias_rep's 164.5 uW at tt included.
+      the CML section. "Tail currents times VDD" also left out
+      ev_bias_rep's own power.
+T2    Eight converters switching in phase ripple VTAIL by 16 mV, about 4%     Row ``vtail_ripple`` (at most 10 mV) on bench ``swing``, two converters:
+      on every tail; bench swing's two converters give 6.4 to 7.1 mV.         6.67, 6.40 and 7.08 mV at tt, ss and ff (commit 2ec625d, ``signoff sim
+                                                                              signoff/evencurrent.toml swing``). The number of converters that one
+                                                                              ev_bias_rep serves is not stated yet: ``plan:bench:kick``.
+T3    ev_cml_drv_x1 is characterised with ev_term in its fixture, so its      ev_term's pins are inputs with their capacitance; ev_cml_drv_x1's fixture
+      tables hold the termination's capacitance, and STA adds ev_term's       holds only ev_term's resistance, as two resistors with the kit's rppd
+      2.35 fF again: a 1.64 fF net read as 3.99 fF, 24% more delay. As        sheet resistance, end resistance and temperature coefficients, so STA adds
+      inout pins, ev_term was taken for a second driver.                      the termination's capacitance once. The terminated net in OpenSTA against
+                                                                              ngspice, and the fixture's resistance against the extracted ev_term:
+                                                                              ``tests/test_term_net.py``.
+T4    The table states ev_cml2cmos_x1's toggle rate at ss (2.83 GHz) by its   not built: ``plan:char:cmos_toggle_duty``.
+      swing alone, while its duty cycle at 2 GHz is 36.8%.
+T5    Slew axes that reach past the cells' own transitions with four even     Uneven axes by the kind of input (``evencurrent/char/config.py``), an own
+      points are coarser than the 3x3 grid that missed by 9 to 11% between    check at one point between grid points of every arc within 5% or 2 ps
+      points; a third corner scales logic, arcs and benches by 1.5.           (``tests/test_char.py::test_between_check_holds_tables_to_5_percent``), a
+                                                                              check that every transition a library output gives lies inside the axes it
+                                                                              drives (``::test_coverage_takes_the_slowest_cml_output_in_either_order``);
+                                                                              CI's time with three corners in ``doc/ci.md``.
+====  ======================================================================  ============================================================================

@@ -545,7 +545,7 @@ def test_liberty_delay_is_the_swing_benchs_stage_delay(extracted_delay):
     """Second simulation: the Liberty's delay of ev_cml_inv_x1 at tt, at the load of the next
     stage's input (its pin capacitance) and at the slew that the same stage hands on (the
     fixed point of the transition table), against stage 3's delay in bench swing. The Liberty
-    is characterised with the fixture's 0.74 V on VTAIL, the bench runs on ev_bias_rep."""
+    is characterised with VTAIL at the corner's vtail, the bench runs on ev_bias_rep."""
     fig = extracted_delay[0]
     path = os.path.join(ROOT, "build", "char", "ev_cml_inv_x1", "tt", "piece.json")
     if not os.path.exists(path):

@@ -10,7 +10,7 @@ import subprocess
 import pytest
 
 from conftest import CASES, ROOT, ngspice
-from evencurrent.char import merge
+from evencurrent.char import benches, config, merge
 
 LIB_TT = os.path.join(ROOT, "build", "views", "lib", "evencurrent_tt.lib")
 
@@ -54,14 +54,15 @@ def report_power(folder, activity):
 
 
 def tail_current(tmp_path):
-    """Second simulation: the supply current of the extracted ev_cml_inv_x1 at tt with the
-    fixture's 0.74 V on VTAIL, steered one way."""
+    """Second simulation: the supply current of the extracted ev_cml_inv_x1 at tt with VTAIL
+    at the corner's vtail, steered one way."""
     net = os.path.join(ROOT, "build", "extracted", "ev_cml_inv_x1.spice")
     if not os.path.exists(net):
         pytest.fail(f"{net} is missing: run `make all` before this test")
+    vtail = config.corners()["tt"]["params"]["vtail"]
     deck = "\n".join([
         "* tail current", ".lib cornerMOSlv.lib mos_tt", ".lib cornerRES.lib res_typ",
-        ".temp 25", f".include {net}", "vdd VDD 0 1.2", "vtail VTAIL 0 0.74", "va A 0 1.2",
+        ".temp 25", f".include {net}", "vdd VDD 0 1.2", f"vtail VTAIL 0 {vtail}", "va A 0 1.2",
         "van A_N 0 0.8", "rb VBIAS 0 1g", "x1 A A_N Y Y_N VTAIL VBIAS VDD 0 ev_cml_inv_x1",
         ".op", ".control", "run", "let i_tail = -i(vdd)", "print i_tail", ".endc", ".end", ""])
     fig, out = ngspice(deck, str(tmp_path))
@@ -146,7 +147,6 @@ def table_node(folder):
     it at tt: the characteriser's own header, netlists and fixture, the inputs swinging
     between the cell's levels, the outputs by the table's DC swing, and one x1 input (the
     table's fan-out) as the load; and that swing (V)."""
-    from evencurrent.char import benches, config
     from evencurrent.char.__main__ import netlists_of
     from evencurrent.errors import EvError
     from test_bench_second_look import node_parts
@@ -159,7 +159,8 @@ def table_node(folder):
     with open(netlists[0]) as f:
         net = f.read()
     pdk = os.environ["PDK_ROOT"]
-    prelude = [*benches.circuit(spec, corner, netlists, pdk), *benches.fixture_lines(spec)]
+    prelude = [*benches.circuit(spec, corner, netlists, pdk),
+               *benches.fixture_lines(spec, corner)]
     row = table_row("ev_cml_inv_x1")
     swing = (row["swing_y_v"] + row["swing_y_n_v"]) / 2
     if not 0.1 < swing < 1.0:

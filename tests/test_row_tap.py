@@ -89,9 +89,15 @@ def test_row_of_a_missing_gds_fails(tmp_path):
 
 # ---- taps
 
-def test_kit_values_typical_and_high():
+def test_kit_values_typical_high_and_low():
     assert tap.kit_values(kit_tech(), "typ") == (17.0, 0.11)
     assert tap.kit_values(kit_tech(), "wcs") == (22.0, 0.135)
+    assert tap.kit_values(kit_tech(), "bcs") == (8.0, 0.085)
+
+
+@pytest.mark.parametrize("corner,res", [("tt", "typ"), ("ss", "wcs"), ("ff", "bcs")])
+def test_each_locked_corner_names_its_variant(corner, res):
+    assert tap.corner_res(corner) == res
 
 
 def test_kit_values_of_a_garbled_file_fail():
@@ -145,5 +151,5 @@ def test_tap_whose_metal_misses_the_rail_fails(tmp_path):
 
 def test_unknown_corner_fails():
     code, out = run_module(["evencurrent.check.tap", "--gds", built()],
-                           env={"SIGNOFF_CORNER": "ff"})
-    assert code == 2 and "unknown corner 'ff'" in out
+                           env={"SIGNOFF_CORNER": "sf"})
+    assert code == 2 and "unknown corner 'sf'" in out

@@ -11,8 +11,8 @@ module ev_cml_inv_x1 (A, A_N, Y, Y_N);
   assign Y_N = ~A_N;
   // delays at tt, 47 ps input slew and 4 fF load, from python -m evencurrent.char
   specify
-    (A => Y) = (0.0471, 0.0446);
-    (A_N => Y_N) = (0.0509, 0.0482);
+    (A => Y) = (0.0411, 0.0374);
+    (A_N => Y_N) = (0.0452, 0.0416);
   endspecify
 endmodule
 `endcelldefine

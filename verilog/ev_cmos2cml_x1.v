@@ -10,8 +10,8 @@ module ev_cmos2cml_x1 (A, Y, Y_N);
   assign Y_N = ~A;
   // delays at tt, 47 ps input slew and 4 fF load, from python -m evencurrent.char
   specify
-    (A => Y) = (0.0821, 0.1116);
-    (A => Y_N) = (0.1240, 0.1216);
+    (A => Y) = (0.0772, 0.1046);
+    (A => Y_N) = (0.1201, 0.1108);
   endspecify
 endmodule
 `endcelldefine

@@ -3,7 +3,7 @@
 `celldefine
 // differential termination: one x1 rppd load from each of A and A_N to VDD
 module ev_term (A, A_N);
-  inout A;
-  inout A_N;
+  input A;
+  input A_N;
 endmodule
 `endcelldefine

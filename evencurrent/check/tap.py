@@ -13,8 +13,8 @@ from ..errors import EvError
 CELL = "ev_tap"
 EXTRACT_TECH = os.path.join("ihp-sg13g2", "libs.tech", "magic", "ihp-sg13g2-extract.tech")
 
-# the variant blocks of the kit's Magic extraction rules: typical, and high resistance
-VARIANTS = {"typ": "(),(lvs)", "wcs": "(hrhc),(hrlc)"}
+# the variant blocks of the kit's Magic extraction rules: typical, high and low resistance
+VARIANTS = {"typ": "(),(lvs)", "wcs": "(hrhc),(hrlc)", "bcs": "(lrhc),(lrlc)"}
 
 
 def kit_values(tech_text, res):
@@ -104,7 +104,7 @@ def main(argv=None):
                                              "kit's extraction values.")
     ap.add_argument("--gds", default="build/gds/central.gds")
     ap.add_argument("--res", default=None,
-                    help="typ or wcs (default: the res of the corner in SIGNOFF_CORNER, typ "
+                    help="typ, wcs or bcs (default: the res of the corner in SIGNOFF_CORNER, typ "
                          "without one)")
     a = ap.parse_args(argv)
     try:

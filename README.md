@@ -26,11 +26,11 @@ yet, is in `signoff/pending`.
 
 To characterise some cells again (after `make extract`):
 
-    build/venv/bin/python -m evencurrent.char ev_cml_inv_x1 ev_cml2cmos_x1 --corners tt,ss -j 4
+    build/venv/bin/python -m evencurrent.char ev_cml_inv_x1 ev_cml2cmos_x1 --corners tt,ss,ff -j 4
 
 It runs one ngspice session a cell and corner on the netlist that `signoff extract` wrote, each
 in build/char/CELL/CORNER/, then merges every cell's results into
-build/views/lib/evencurrent_tt.lib and evencurrent_ss.lib and the specify delays of
+build/views/lib/evencurrent_tt.lib, evencurrent_ss.lib and evencurrent_ff.lib and the specify delays of
 build/views/verilog/; `--all` takes every cell, `--no-merge` stops before the merge.
 `--pex klayout-pex` extracts the cells with klayout-pex instead (from build/kpex-venv, which
 `make setup` builds from the Python 3.12 at `PYTHON312`) and writes only the measured table's

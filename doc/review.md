@@ -13,7 +13,7 @@ which tried the project as a new user would, follows in its own table.
 | R4 | taps and fills carried bias pins with no net, and fill went in after routing | ev_tap and ev_fill carry both bias tracks (`tests/test_row_tap.py::test_fill_and_tap_keep_every_band_in_one_piece`); `block/pdn.tcl` connects VTAIL and VBIAS of every instance, taps and fills included, as special nets (`tests/test_block.py`); `block/fill.tcl` places ev_fill after detailed placement | covered |
 | R5 | a one-site (0.48 um) cell broke Metal3 minimum area | the site is 0.96 um and every width a whole number of sites: the template check fails a width of 1.44 um (`tests/test_template_check.py::test_width_of_one_and_a_half_sites_fails`) and runs on every built LEF and GDS in `make`; ev_fill, one 0.96 um site, passes signoff's drc and abutment | covered |
 | R6 | the converters drew from the CML section's supply | not built: `plan:study:demonstrator` | open |
-| R7 | the toggle bound was out of reach at ss | not built: `plan:bench:toggle` | open |
+| R7 | the toggle bound was out of reach at ss | row toggle_min is at least 1.0 GHz of square-wave input, two transitions a period, on bench `toggle` (1.47 GHz at ss, commit 2ec625d); 3 GHz at tt is the stretch row toggle_stretch | covered |
 | R8 | CI would run 70 to 80 minutes | `doc/ci.md` records the last landing's time by step; the full plan's estimate is `plan:doc:ci_full` | open until the plan is built |
 | R9 | kpex's Python 3.12 was unreachable on a fresh machine | `make setup` builds build/kpex-venv from `PYTHON312` (the interpreter by its path), installs uv from PyPI into it and klayout-pex through uv with `UV_PYTHON_DOWNLOADS=never` and the cache under build/; a missing interpreter stops `make` with its name, a missing venv stops the characteriser (`tests/test_char.py::test_kpex_missing_fails_before_anything_is_written`); `.ci/run` builds it on a clean clone with an empty HOME | covered |
 | R10 | the kpex option rewrote the signed-off Liberty | `--pex klayout-pex` writes only the table's kpex rows; the Liberty and the specify delays come from signoff's netlist (`tests/test_char.py::test_kpex_run_writes_only_table_rows`) | covered |
@@ -37,7 +37,7 @@ file was restored.
 | 5 | swing pickers: `s_yn_fall = yn_hi - yn_lo`, `max(s_y_fall, s_y_fall)`, a dropped edge passed | `tests/test_bench_measures.py::test_swing_takes_the_least_and_the_greatest_of_four_edges` and `::test_term_swing_takes_the_least_and_the_greatest_of_four_edges`: each edge is in turn the unique least and greatest. Tried: each of the three mistakes and their kin in `min`, every edge dropped from either pick, term_swing taking one edge only; each failed one to four cases | covered |
 | 5 | the template check stepped 5 nm past a 0.5 nm tolerance; limits without a failing case | `tests/test_template_check.py`: 1 nm steps and a case for the name prefix, an unknown pin, the Metal2 pin width, a pin on two tracks, pSD and Activ in both rail bands, the site's class, symmetry, width and height. Tried: a tolerance of 4.5 nm (16 cases fail), a width tolerance of 0.2 um, each rule removed | covered |
 | 5 | the bias heights and the height were typed numbers; nothing used the pitches | `template.py` derives them from the pitches; the check reports a bias track on no 0.42 um Metal3 track (`tests/test_template_check.py::test_bias_track_off_the_grid_fails`) | covered |
-| 5 | the delay's second look re-measured the same transient | `tests/test_bench_second_look.py::test_extracted_delay_is_the_chain_rc`: the bench's delay on the extracted netlist within 20% of R C (45.7 against 40.4 ps with the fixed 0.74 V VTAIL; 48.0 against 40.4 ps on ev_bias_rep, between the converters). The review's own estimate, 0.69 R C, gives 27.9 ps and misses (`::test_extracted_delay_is_0p69_rc`, a listed miss, see `doc/spec.md`) | covered, with a listed miss |
+| 5 | the delay's second look re-measured the same transient | `tests/test_bench_second_look.py::test_step_driven_delay_is_0p69_rc`: stage 3 driven by a 1 ps step against 0.69 R C with C the whole node, 41.9 against 42.5 ps; in the chain the delay is 48.0 ps, which misses both 0.69 R C (`::test_extracted_delay_is_0p69_rc`) and R C (`::test_extracted_delay_is_the_chain_rc`), listed misses (see `doc/spec.md`) | covered, with two listed misses |
 | 5 | the missing-edge test checked only that delay_ps was absent | `tests/test_bench_measures.py::test_missing_output_edge_leaves_no_delay` asserts that t_out_r alone failed; the swings now print apart from the delay, so a missing edge no longer hides them | covered |
 | 6 | comments cited the plan; files opened with summaries; two document folders | titles only; no citation of the plan; `doc/` alone | covered |
 
@@ -55,7 +55,7 @@ What the replica bias had to show, and the test or run that shows it.
 | tail current and levels, hand-checked | `::test_bias_tail_current_and_levels_are_the_hand_loops` | covered |
 | the swing against I_tail times the extracted load, within 10% at tt | `tests/test_bench_second_look.py::test_swing_is_the_tail_current_times_the_extracted_load` (0.387 V against 0.398 V) | covered |
 | the swing, term and term_swing rows run on the replica bias | `benches/swing.sp`, `benches/term.sp`, `benches/term_swing.sp` instantiate ev_bias_rep | covered |
-| the cells' fixtures drive VTAIL from ev_bias_rep's measured levels | the levels are recorded in `doc/spec.md`; the fixtures keep a fixed 0.74 V until the locked corners carry them (`plan:bias:stand_in`) | open |
+| the cells' fixtures drive VTAIL from ev_bias_rep's measured levels | the locked corners carry them as `vtail` and `vbias`; every logic cell's entry in `signoff/evencurrent.toml` takes `bias = {VTAIL = "vtail", VBIAS = "vbias"}`; row `bias_vtail_match` holds ev_bias_rep to them | covered |
 
 ## Converters
 
@@ -77,13 +77,13 @@ What the characteriser had to show, and the test or run that shows it.
 
 | item | covered by | status |
 |---|---|---|
-| liberty and arcs pass for every logic cell at tt and ss | signoff's `liberty` and `arcs` in `make test` (delays and slews within 0.6% of signoff's own runs) | covered |
+| liberty and arcs pass for every logic cell at tt, ss and ff | signoff's `liberty` and `arcs` in `make test` | covered |
 | lib/ committed and compared | `[[rebuilt]]` of lib/*.lib | covered |
 | energy by the Liberty convention; report_power at two activities | `tests/test_char_second_look.py::test_report_power_of_a_cml_chain_is_its_tail_currents` (totals 0.4% apart, within 0.2% of four tail currents times VDD from a second simulation) | covered |
 | one CML and one CMOS energy entry against a hand calculation within 30% | `::test_cml_output_energy_is_half_a_full_rail_cv2` (-7.32 and -7.01 fJ against -7.20 fJ), `::test_cmos_output_energy_grows_by_cv2_with_its_load` (56.4 fJ against 56.2 fJ) | covered |
 | one delay against the swing bench's | `tests/test_bench_second_look.py::test_liberty_delay_is_the_swing_benchs_stage_delay` (47.5 ps against 48.0 ps) | covered |
 | parsers, grid, garbled and truncated logs, missing netlist, bad cell or corner, leakage states in both orders | `tests/test_char.py` | covered |
-| the fixtures' bias from the locked corners' `vtail` and `vbias` | the locked corners carry no such params yet | open (`plan:bias:stand_in`) |
+| the fixtures' bias from the locked corners' `vtail` and `vbias` | `tests/test_char.py::test_bias_pins_take_each_corners_params` | covered |
 
 ## Measured table and toggle bench
 
@@ -91,12 +91,12 @@ What the characteriser had to show, and the test or run that shows it.
 |---|---|---|
 | bench toggle: at most 12 steps, fails when the lowest frequency misses or the search does not close | `tests/test_bench_measures.py::test_toggle_is_the_hand_frequency_of_four_poles` (a chain of linear poles against its Fourier series within 2%), `::test_toggle_fails_when_the_lowest_frequency_misses`, `::test_toggle_fails_when_the_search_does_not_close` | covered |
 | toggle_min at tt and ss | bench `toggle`: 1.88 and 1.47 GHz | met; toggle_stretch (3 GHz at tt) missed, listed |
-| tables/measured.csv and .md for every logic cell at tt and ss, committed and compared | the characteriser's merge; `[[rebuilt]]` of tables/measured.* | covered for Magic's netlists |
+| tables/measured.csv and .md for every logic cell at tt, ss and ff, committed and compared | the characteriser's merge; `[[rebuilt]]` of tables/measured.* | covered for Magic's netlists |
 | the table with a missing piece; corners merged in either order | `tests/test_char.py::test_table_with_a_missing_piece_fails`, `::test_corners_merged_in_either_order_give_the_same_files` | covered |
 | the table's search never reaching 90% and always reaching it | `tests/test_char.py::test_table_search_missing_at_the_lowest_frequency_fails`, `::test_table_search_that_does_not_close_fails` | covered |
 | the table's static current against the swing over the extracted load | `tests/test_char_second_look.py::test_table_static_current_is_the_swing_over_the_extracted_load` | covered |
 | kpex beside Magic, pre_layout=0 and ports by name | `tests/test_kpex.py` (the netlist's fixes; an extraction of ev_cml_inv_x1 whose supply current equals Magic's); the table's kpex row of ev_cml_inv_x1 at tt, made in `make` | covered for one cell at tt in CI |
-| the toggle rate against 1 / (2 x 2.3 R C) within a factor of 2 | `::test_table_toggle_rate_is_within_a_factor_of_2_of_one_rc_node` | missed by a factor of 2.1, listed (`miss:test:toggle_one_rc`) |
+| the toggle rate against a one-pole node's periodic state, 1 / (5.89 R C) with C the whole node of Y_N | `tests/test_char_second_look.py::test_table_toggle_rate_is_one_rc_node` (within 15%; refuses 2x and 0.5x) | covered |
 
 ## Runs outside CI
 

@@ -5,8 +5,8 @@ locked copy that `signoff run signoff/evencurrent.toml` compares with the locked
 page repeats them for reading. Rows the project adds of its own are in `signoff/evencurrent.toml`.
 What is not met yet stands in `signoff/pending` with its reason.
 
-Figures on this page were measured on the extracted netlists at commit ef09f16, 2026-12-19, by
-the command named beside each. `signoff sim` prints every figure of a bench at both corners.
+Figures on this page were measured on the extracted netlists, each by the command and at the
+commit named beside it. `signoff sim` prints every figure of a bench at every corner.
 
 ## Template
 
@@ -34,10 +34,16 @@ the converters' CMOS sides. Names: `ev_FUNCTION_xDRIVE`.
 
 ## Corners
 
-| corner | process | vdd (V) | temp (C) | res, cap |
-|---|---|---|---|---|
-| tt | tt | 1.20 | 25 | typical |
-| ss | ss | 1.08 | 125 | wcs |
+| corner | process | vdd (V) | temp (C) | res, cap | vtail, vbias (V) |
+|---|---|---|---|---|---|
+| tt | tt | 1.20 | 25 | typical | 0.680, 0.339 |
+| ss | ss | 1.08 | 125 | wcs | 0.735, 0.240 |
+| ff | ff | 1.32 | -40 | bcs | 0.640, 0.478 |
+
+`vtail` and `vbias` are the levels that ev_bias_rep gives at each corner on its extracted
+netlist. Every cell is characterised, and judged by signoff's logic, liberty and arcs checks, with
+its VTAIL and VBIAS held at these levels, so that the Liberty files describe the cells as a block
+biases them. Row `bias_vtail_match` holds ev_bias_rep to them.
 
 ## Rows
 
@@ -53,6 +59,8 @@ the converters' CMOS sides. Names: `ev_FUNCTION_xDRIVE`.
 | decap_density | decap.c_per_um2_ff | >= 0.8 fF/um2 | ev_decap at 10 MHz over its area |
 | chain_change | chain.cml_idd_change_pct | <= 5 % | demonstrator, CML section on VDD_CML: mean supply current over activity 0.1, 0.5, 1.0 |
 | chain_ripple | chain.cml_ipp_pct | <= 20 % | demonstrator, CML section: supply-current peak-to-peak over mean, worst activity |
+| bias_vtail_match | bias.vtail_error_mv | -5 to 5 mV | ev_bias_rep's regulated VTAIL less the corner's `vtail` |
+| vtail_ripple | swing.vtail_pp_mv | <= 10 mV | the swing chain, converters included: peak-to-peak ripple of the shared VTAIL |
 | toggle_stretch | toggle.f_max_ghz | >= 3.0 GHz | stretch, tt only; gates nothing |
 | delay_stretch | swing.delay_ps | <= 35 ps | stretch, tt only: delay a stage at fan-out one |
 
@@ -67,7 +75,7 @@ the converters' CMOS sides. Names: `ev_FUNCTION_xDRIVE`.
 | bias_slow_ramp | bias.tail_ramp_change_pct | <= 1 % | the x1 tail current after a 1 ms VDD ramp against its value after the 10 ns ramp (second design review, case 2) |
 | c2c_equal | c2c_offset.y_equal_v | <= 0.1 V | ev_cml2cmos_x1 with A = A_N = VDD: Y, each of 30 mismatch samples at tt (second design review, case 4) |
 | c2c_offset | c2c_offset.offset_mv | <= 150 mV | ev_cml2cmos_x1 with A = VDD: how far A_N must fall for Y to rise, each of 30 mismatch samples at tt |
-| c2c_equal_corners, c2c_offset_corners | the same | the same | without mismatch, at tt and ss |
+| c2c_equal_corners, c2c_offset_corners | the same | the same | without mismatch, at tt, ss and ff |
 
 ## Listed misses
 
@@ -76,17 +84,43 @@ the converters' CMOS sides. Names: `ev_FUNCTION_xDRIVE`.
 | delay_stretch (stretch, gates nothing) | 48.0 ps at tt | <= 35 ps | `signoff sim signoff/evencurrent.toml swing --corner tt` |
 | toggle_stretch (stretch, gates nothing) | 1.88 GHz at tt | >= 3.0 GHz | `signoff sim signoff/evencurrent.toml toggle --corner tt` |
 
-The stage's delay is close to its load's time constant. With R = 8.90 kohm (the load's squares
-and the rppd model) and C = 4.54 fF (the mean over Y and Y_N of the extracted wiring and the
-next stage's input charge over the swing), R C is 40.4 ps (printed by
-`pytest -s tests/test_bench_second_look.py -k chain_rc`). A stage inside a chain is driven by an
-edge as slow as its own, so it adds about R C to the chain's delay, not the 0.69 R C of a step.
-Meeting 35 ps needs a smaller R C: a shorter load at the same swing needs more tail current, and
-the Y_N net carries 0.48 fF more wiring than Y.
+The stage's delay follows its output node's time constant. R is 8.90 kohm, the load's three
+segments by the rppd model's constants. C counts every capacitance on Y and Y_N, each wiring
+capacitor with its switching factor, and is 6.92 fF as the mean of the two nets:
 
-Bench `toggle` meets toggle_min at both corners: four ev_cml_inv_x1 on ev_bias_rep, driven by an
+| part of C | Y (fF) | Y_N (fF) |
+|---|---|---|
+| next stage's input charge over the swing | 2.69 | 3.12 |
+| wiring to the other output and its load (Miller factor 2) | 0.83 | 0.82 |
+| wiring to fixed nets | 0.62 | 0.93 |
+| wiring to the stage's own inputs (Miller factor 2) | 0.13 | 0.53 |
+| wiring to the rppd bodies' floating nets | 0.41 | 0.30 |
+| wiring within its own load | 0.04 | 0.04 |
+| the rppd model's body capacitance, by its Elmore share | 0.66 | 0.66 |
+| the pair's drain with its device off | 0.78 | 0.78 |
+| the pair's gate swinging the other way | 0.27 | 0.21 |
+| total | 6.43 | 7.41 |
+
+Driven by an ideal 1 ps step of the chain's swing, the stage's delay is 41.9 ps, within 2% of
+0.69 R C (42.5 ps). Inside the chain it is 48.0 ps, because stage 2's edge nears its level
+slowly and the pair is still steering after the input's crossing. That is 0.78 R C, less than
+the R C that a chain of linear poles adds at each stage. The table and both delays are printed by
+`pytest -s tests/test_bench_second_look.py -k "step_driven or 0p69_rc or chain_rc"` (commit
+2ec625d and the tests that follow it). Meeting 35 ps needs R C about 27% smaller. The next
+stage's input is the largest part, and Y_N carries 1.0 fF more than Y, 0.6 fF of it wiring and
+0.4 fF in the next stage's A_N input.
+
+The rppd model counts its own body capacitance: r3_cmc takes `ca` in F/um2 and `cp` in F/um, so
+one 0.5 x 5.5 um segment has 0.629 fF to its body terminal, which an AC run of the segment gives
+too (`pytest -s tests/test_rppd.py`). Every rppd in the extracted netlists has its body on VSS,
+so this capacitance loads the resistors in every run of signoff and the characteriser. The
+floating nets that Magic writes at the bodies' corners hold its own estimate of the same
+capacitance to VSS and reach no resistor.
+
+Bench `toggle` meets toggle_min at every corner: four ev_cml_inv_x1 on ev_bias_rep, driven by an
 ideal square wave with 10 ps edges, keep stage 4's swing at 90% of its DC swing up to 1.88 GHz at
-tt and 1.47 GHz at ss (commit 199dd8d, `signoff sim signoff/evencurrent.toml toggle`). The bench
+tt, 1.47 GHz at ss and 2.23 GHz at ff (commit 2ec625d, `signoff sim signoff/evencurrent.toml
+toggle`). The bench
 tries 0.25 GHz and 16 GHz first and then halves the interval in log f ten times, so it resolves
 the rate to about 0.4%. It fails, and prints no figure, when 0.25 GHz already misses or 16 GHz
 still passes. If the rate scales as 1 / (R C), the stretch goal of 3 GHz needs each stage's R C
@@ -123,18 +157,20 @@ as wide as the A device, so that equal inputs give Y = 0, and A_N must fall unde
 built-in offset before Y rises. Bench `c2c_offset` measures both
 (`signoff sim signoff/evencurrent.toml c2c_offset`; the 30 mismatch samples run at tt):
 
-| figure | tt | ss | tt, 30 mismatch samples | row |
-|---|---|---|---|---|
-| Y for A = A_N = VDD | 2 uV | 21 uV | at most 18 uV | c2c_equal: <= 0.1 V |
-| built-in offset | 69.7 mV | 73.3 mV | 39.8 to 96.8 mV (sigma 15.1 mV) | c2c_offset: <= 150 mV |
+| figure | tt | ss | ff | tt, 30 mismatch samples | row |
+|---|---|---|---|---|---|
+| Y for A = A_N = VDD | 2 uV | 21 uV | 1 uV | at most 18 uV | c2c_equal: <= 0.1 V |
+| built-in offset | 69.7 mV | 73.3 mV | 66.5 mV | 39.8 to 96.8 mV (sigma 15.1 mV) | c2c_offset: <= 150 mV |
 
 The least sample, 39.8 mV, lies 2.6 sigma above zero. The offset stays well under the least
 input swing of 0.30 V, so an input that swings 0.30 V still switches Y.
 
 The converters' full-swing nodes couple into VTAIL through the gate capacitance of their VTAIL
-devices. In bench `swing`, VTAIL ripples by 6.7 mV at tt and 6.4 mV at ss (figure
-`vtail_pp_mv`), and stage 3's Y and Y_N lows differ by 7.7 mV at tt (0.804 V and 0.812 V). No
-row bounds this ripple yet; `signoff/pending` holds it as `probe:bias:converter_kick`.
+devices. In bench `swing`, with two converters, VTAIL ripples by 6.7 mV at tt, 6.4 mV at ss and
+7.1 mV at ff (figure `vtail_pp_mv`, row `vtail_ripple`: at most 10 mV; commit 2ec625d, `signoff
+sim signoff/evencurrent.toml swing`). More converters switching in phase on one ev_bias_rep
+ripple it more; how many one ev_bias_rep serves is not stated yet (`plan:bench:kick` in
+`signoff/pending`).
 
 ## Taps and fills
 
@@ -148,12 +184,13 @@ where no logic cell stands.
 |---|---|---|---|
 | capacitance on VTAIL | 0.134 fF | 0.072 fF | bench `tap`, `fill` (rows `tap_vtail_c` <= 2 fF, `fill_vtail_c` <= 1 fF) |
 | capacitance on VBIAS | 0.135 fF | 0.072 fF | the same (rows `tap_vbias_c`, `fill_vbias_c`) |
-| resistance to the rail, ptap / ntap | 17.3 / 17.5 ohm (typical), 22.4 / 22.7 ohm (high) | | `python -m evencurrent.check.tap [--res wcs]` |
+| resistance to the rail, ptap / ntap | 17.3 / 17.5 ohm (typical), 22.4 / 22.7 ohm (high), 8.3 / 8.4 ohm (low) | | `python -m evencurrent.check.tap [--res wcs or bcs]` |
 | pieces of each rail and track across a row | 1 | 1 | `python -m evencurrent.check.row ev_tap`, `... ev_fill` |
 
 Figures at commit db579e3 (`signoff sim signoff/evencurrent.toml tap fill` and the commands
-named). The tap's resistance is its contact (the kit's 17 ohm, 22 ohm at the high corner) and its
-Metal1 strip (0.110 ohm a square, 0.135 ohm high), by the values of the kit's Magic extraction
+named); the low-resistance figures at the commit that added them, after 2ec625d. The tap's
+resistance is its contact (the kit's 17 ohm, 22 ohm at the high corner, 8 ohm at the low one)
+and its Metal1 strip (0.110 ohm a square, 0.135 ohm high, 0.085 ohm low), by the values of the kit's Magic extraction
 rules. The row check places two copies of the cell, the second mirrored, between two
 ev_cml_inv_x1 and counts the pieces of each band. signoff's benches simulate netlists, so these two
 are the project's own checks, run by `tests/test_row_tap.py`.
@@ -177,7 +214,7 @@ Run `make block` at commit 254353f (a machine with 8 cores; about 1 minute):
 | instances | 94: 9 of the netlist, 6 ev_tap, 79 ev_fill; no kit cell |
 | utilisation | 56% before fill (733 of 1306 um2) |
 | router | no violation; no antenna violation |
-| signoff `routed` | 10 of 10 items, DRC and LVS clean (timing, antennas and density are not in that check) |
+| signoff `routed` | 10 of 10 items, DRC (with the kit's fill rules) and LVS clean (timing, antennas and density are not in that check) |
 
 What the flow leaves out, and why:
 - No clock tree and no repair. The library has no buffer on ev_site, so repair_design and the
@@ -188,29 +225,65 @@ What the flow leaves out, and why:
 - No dead-logic removal. The netlist's outputs of ev_bias_rep reach nothing but the power grid, so
   the flow would remove it and most of the chain. Every instance is marked don't-touch before
   floorplanning and released after it, so that the global connections reach every instance.
-- No metal fill. signoff's routed check leaves density out and passes without it. The kit's
-  density rules fail on a block this small with or without the platform's fill
-  (`miss:block:density` in `signoff/pending`).
 - Max slew. The SDC sets the Liberty's largest slew, 0.1 ns; 22 pins of the routed block exceed it
   (0.13 to 0.14 ns), because an x1 output's slew at its loads lies past the Liberty's slew axis
   (`miss:view:slew_range`).
+
+`make block` fills every metal. ORFS's density_fill fills Metal1 to Metal5 in the core with the
+rules of `block/metal_fill.json`. A hook, `block/metal_fill.tcl`, fills each margin strip around
+the core as an area of its own, 0.42 um from the core and from the die's edge, and fills
+TopMetal1 and TopMetal2 across the die, 3 um from its edge (`block/metal_fill_top.json`). The fill
+is in the ODB, so the final DEF and GDS hold the same shapes. Metal3's first shape, 5 x 4.8 um,
+fits between a row's bias tracks, and each metal's fill spacing is chosen so that it lands near
+50%. `make density` runs the kit's density deck on the final GDS and prints every rule with its
+measured density; it exits 1 while a rule fails. Run `make block` and `make density` at commit
+fe979fc (8 cores; the fill takes under 1 s and the check 6 s): Metal1 to Metal5 reach 48.95,
+48.62, 46.78, 50.14 and 49.31%, and TopMetal1 and TopMetal2 43.84 and 42.80%, against 6.82,
+2.07, 3.58, 8.36, 0, 0 and 0% before the fill. AFil.g (Activ 2.74%, at least 35%) and GFil.g
+(GatPoly 2.88%, at least 15%) still fail, because metal fill cannot give front-end density; the
+chip's own fill step adds it with the kit's filler cells (`miss:block:density`). AFil.g2,
+AFil.g3 and M1Fil.h to M5Fil.k judge 800 x 800 um windows, and the deck reports no window on a
+chip smaller than one, so these rules pass here at any density: before the fill, Metal5 at 0%
+passed M5Fil.h.
 
 ## Characterisation
 
 `make` characterises every cell after signoff's extraction; `python -m evencurrent.char` does it
 for the cells you name. Each cell with logic gets one ngspice session a corner, on the netlist
-that `signoff extract` writes, with the cell's signoff fixture and levels from
+that `signoff extract` writes, with the cell's signoff fixture, levels and bias from
 `signoff/evencurrent.toml`:
 
 | item | how |
 |---|---|
-| grid | input slew 20, 46.7, 73.3 and 100 ps (20 to 80%); load 1, 4, 7 and 10 fF, or 1, 14, 27 and 40 fF for ev_cml2cmos_x1 and ev_cml_drv_x1, on every output at once |
+| bias | VTAIL and VBIAS held by sources at the corner's `vtail` and `vbias`, the levels ev_bias_rep gives |
+| slew axis of a CML input | 16, 30, 60, 100, 200, 300 and 500 ps (20 to 80%) |
+| slew axis of a CMOS input | 8, 45, 130, 250 and 500 ps |
+| load axis | 1, 3, 6 and 10 fF; 1, 3, 6, 15 and 40 fF for ev_cml2cmos_x1 and ev_cml_drv_x1; on every output at once |
 | input | a straight ramp between the pin's levels; the complement of a pair moves opposite at the same time |
 | delay, transition | from the input's 50% to the output's 50%, and the output's 20 to 80%, of each edge's own settled swing |
-| input capacitance | the charge the pin's source gives over an edge, over the pin's swing, at 20 ps and 1 fF |
+| check between grid points | one more transient in the middle of each axis's middle interval (80 ps and 4.5 fF for a CML input, 87.5 ps and 4.5 fF for a CMOS one): every arc's delays and transitions, interpolated from the tables as STA does, must lie within 5% (or 2 ps, where that is more) of it, or the run fails |
+| check of the axes | every transition that a library output gives anywhere in its tables must lie inside the slew axis of each input of its kind, CML or CMOS, or the merge fails |
+| input capacitance | the charge the pin's source gives over an edge, over the pin's swing, at the first grid point |
 | leakage | the supply's power in each legal state; the cell's figure is their mean |
 | energy | the supply's energy over an edge, less the leakage of the state it ends in, less a full-rail C VDD^2 for each output that rises, shared equally by the outputs that switch |
-| cells with no logic | their supply's power at rest, and each input's capacitance from its admittance at 1 GHz; ev_term's pins rest at VDD, because in use its current is the driver's, which ev_cml_drv_x1's leakage counts |
+| cells with no logic | their supply's power at rest, and each input's capacitance from its admittance at 1 GHz; ev_term's pins rest at VDD |
+
+The axes are uneven because the tables bend most at small slews. The points were chosen from a
+dense run of the logic cells over 17 slews and 10 loads, which the project does not keep; what
+holds them is the check between grid points above and signoff's arcs check, which compares the
+tables with ngspice at grid points and at the bends it finds. Each
+input's axis ends past every transition that a library output of its kind gives anywhere in its
+own tables: ev_cml_drv_x1 at a 0.5 ns input and 40 fF reaches 0.466 ns at ss, and a chain of
+library cells therefore never leaves the axes. A CMOS input's axis starts under the 12 to 14 ps
+that the kit's inv_1 gives at ff. Each input pin carries `max_transition` at its axis' end, and
+each output `max_capacitance` at its load axis' end, so that a flow reports a net that leaves them.
+
+ev_cml_drv_x1 drives a net that ev_term terminates. An NLDM table cannot hold a resistive load,
+so its fixture holds the termination's resistance: two resistors from Y and Y_N to VDD, each
+ev_term's three 0.5 x 5.5 um rppd segments by the kit's sheet resistance, end resistance and
+temperature coefficients, with no capacitance. ev_term's pins A and A_N are inputs with their own
+capacitance (2.35 fF), so STA adds the termination's capacitance to the net once. As inout pins,
+OpenSTA took ev_term for a second driver of the net.
 
 The energy is negative for a CML output. A flow's power report adds C VDD^2 / 2 to each net at each
 toggle, and this figure cancels it, so the report gives the tail currents' constant power at any
@@ -218,47 +291,56 @@ activity. OpenSTA's `report_power` of four ev_cml_inv_x1 in a chain gives 278.0 
 activity of 0.1 and 277.0 uW at 1.0, against four tail currents times VDD
 (`pytest -s tests/test_char_second_look.py -k report_power`).
 
-The Liberty files are characterised with the fixture's fixed 0.74 V on VTAIL at both corners
-(`plan:bias:stand_in`). Figures at commit a79da5b (`make`, then read from
-build/char/CELL/CORNER/piece.json): delay at 46.7 ps and 4 fF, rising and falling output, ps;
-input capacitance, fF; leakage, uW.
+Figures at commit 2ec625d (`make`, then read from build/char/CELL/CORNER/piece.json): delay at
+the specify point (30 ps and 3 fF for a CML input, 45 ps and 3 fF for a CMOS one), rising and
+falling output, ps; input capacitance, fF; leakage, uW; the largest difference between the tables
+and ngspice at the check between grid points.
 
-| cell | corner | delay | input capacitance | leakage |
-|---|---|---|---|---|
-| ev_cml_inv_x1 | tt | A to Y 47.1/44.6, A_N to Y_N 50.9/48.2 | A 2.84, A_N 3.35 | 69.4 |
-| ev_cml_inv_x1 | ss | A to Y 52.1/50.4, A_N to Y_N 56.8/54.8 | A 2.56, A_N 2.96 | 38.8 |
-| ev_cmos2cml_x1 | tt | A to Y 82.1/111.6, A to Y_N 124.0/121.6 | A 2.66 | 69.4 |
-| ev_cmos2cml_x1 | ss | A to Y 100.6/150.5, A to Y_N 165.2/168.1 | A 2.58 | 38.8 |
-| ev_cml2cmos_x1 | tt | A to Y 198.1/169.0 | A 1.64, A_N 4.41 | 97.5 |
-| ev_cml2cmos_x1 | ss | A to Y 293.3/261.4 | A 1.60, A_N 4.07 | 51.0 |
-| ev_cml_drv_x1 | tt | A to Y 65.1/63.9, A_N to Y_N 67.2/66.0 | A 3.75, A_N 4.26 | 137.0 |
-| ev_cml_drv_x1 | ss | A to Y 72.2/72.3, A_N to Y_N 74.9/74.9 | A 3.33, A_N 3.73 | 75.9 |
-| ev_bias_rep | tt / ss | | | 164.5 / 106.5 |
+| cell | corner | delay | input capacitance | leakage | between grid points |
+|---|---|---|---|---|---|
+| ev_cml_inv_x1 | tt | A to Y 41.1/37.4, A_N to Y_N 45.2/41.6 | A 2.67, A_N 3.10 | 53.7 | 1.1% |
+| ev_cml_inv_x1 | ss | A to Y 45.5/42.7, A_N to Y_N 50.3/47.5 | A 2.55, A_N 2.95 | 38.2 | 1.0% |
+| ev_cml_inv_x1 | ff | A to Y 37.2/33.8, A_N to Y_N 40.8/37.4 | A 2.82, A_N 3.28 | 73.6 | 1.4% |
+| ev_cmos2cml_x1 | tt | A to Y 77.2/104.6, A to Y_N 120.1/110.8 | A 2.66 | 53.7 | 1.2% |
+| ev_cmos2cml_x1 | ss | A to Y 93.4/143.6, A to Y_N 158.9/161.1 | A 2.58 | 38.2 | 0.9% |
+| ev_cmos2cml_x1 | ff | A to Y 66.3/80.6, A to Y_N 94.7/82.2 | A 2.74 | 73.6 | 1.4% |
+| ev_cml2cmos_x1 | tt | A to Y 196.9/172.2 | A 1.55, A_N 4.43 | 77.5 | 0.2% |
+| ev_cml2cmos_x1 | ss | A to Y 244.0/226.3 | A 1.60, A_N 4.07 | 50.3 | 0.2% |
+| ev_cml2cmos_x1 | ff | A to Y 164.7/134.8 | A 1.53, A_N 4.69 | 111.1 | 0.3% |
+| ev_cml_drv_x1 | tt | A to Y 24.3/23.3, A_N to Y_N 26.5/25.1 | A 3.52, A_N 3.96 | 106.6 | 3.0% |
+| ev_cml_drv_x1 | ss | A to Y 26.4/26.7, A_N to Y_N 29.0/28.6 | A 3.32, A_N 3.72 | 74.7 | 3.5% |
+| ev_cml_drv_x1 | ff | A to Y 22.1/21.3, A_N to Y_N 24.2/22.9 | A 3.73, A_N 4.20 | 146.1 | 1.9% |
+| ev_bias_rep | tt / ss / ff | | | 164.5 / 106.5 / 250.4 | |
 
-The A_N input of ev_cml2cmos_x1 loads its net 2.7 times as much as A: its device is wider and
-its drain swings to the gain stage's input, so its gate-drain capacitance counts several times.
-The net that feeds A_N should be the one with margin. The converters are slow beside the CML
-inverter; ev_cml2cmos_x1's output stage waits on a 45 uA current into its PMOS gain stage's gate.
+With VTAIL at ev_bias_rep's level an x1 cell draws 44.8 uA at tt, where the fixed 0.74 V source
+that the cells were characterised with before gave 57.8 uA; the Liberty's leakage is now that of
+a biased block. ev_cml_drv_x1's delays hold the termination's resistance and not its capacitance,
+which STA adds from ev_term's pins. The A_N input of ev_cml2cmos_x1 loads its net 2.9 times as
+much as A: its device is wider and its drain swings to the gain stage's input, so its gate-drain
+capacitance counts several times. The net that feeds A_N should be the one with margin. The
+converters are slow beside the CML inverter; ev_cml2cmos_x1's output stage waits on a 45 uA
+current into its PMOS gain stage's gate.
 
 ## Measured table
 
-`tables/measured.md` (and `tables/measured.csv`) gives, for each logic cell at tt and ss, what a
+`tables/measured.md` (and `tables/measured.csv`) gives, for each logic cell at tt, ss and ff, what a
 Liberty file cannot hold: each output's single-ended swing, the static current, the delay at fan-out
 one and at 10 fF, the highest toggle rate driving one fan-out-one load, and the static power. The
 characteriser writes it with the Liberty files, from the same ngspice sessions, and `make
 update-views` commits it. A CML output's fan-out-one load is one ev_cml_inv_x1, a CMOS output's
-one ev_cmos2cml_x1. The table's runs use the fixture's fixed 0.74 V VTAIL, so its swings and
-currents are those of the stand-in, not of ev_bias_rep.
+one ev_cmos2cml_x1. The table's runs hold VTAIL and VBIAS at the corner's `vtail` and `vbias`,
+so its swings and currents are those of cells biased by ev_bias_rep: ev_cmos2cml_x1 swings
+0.394 V at tt, where the fixed 0.74 V that the cells were characterised with before gave 0.509 V.
 
-`python -m evencurrent.char CELL --corners tt,ss --pex klayout-pex` extracts the cell (and its
+`python -m evencurrent.char CELL --corners tt,ss,ff --pex klayout-pex` extracts the cell (and its
 fan-out-one and fixture cells) with klayout-pex's 2.5D engine into build/kpex/ and adds the
 table's `kpex` rows beside the `magic` ones; it never touches the Liberty or the specify delays,
 which always come from signoff's netlist. kpex writes no `pre_layout`, so the characteriser sets
 `pre_layout=0` on every MOS device, orders the ports by the schematic's names, and merges kpex's
 substrate net `sub!` into VSS, as the schematic and Magic have it. `make` runs it for
-ev_cml_inv_x1 at tt. There, at commit e23d802 (`make`, then `tables/measured.md`), kpex gives a
-15% shorter delay at fan-out one (29.9 ps against 35.0 ps), an 18% higher toggle rate (3.23
-against 2.74 GHz) and a 4% shorter delay at 10 fF (77.4 against 80.7 ps), where the external load
+ev_cml_inv_x1 at tt. There, at commit 2ec625d (`make`, then `tables/measured.md`), kpex gives a
+14% shorter delay at fan-out one (30.2 ps against 35.3 ps), an 18% higher toggle rate (3.36
+against 2.84 GHz) and a 4% shorter delay at 10 fF (78.1 against 81.5 ps), where the external load
 dominates. kpex finds 6.08 fF of capacitance in the whole cell against Magic's 11.61 fF, 0.99 fF
 against 1.40 fF on Y and 1.36 fF against 1.88 fF on Y_N (`pytest -s tests/test_kpex.py -k
 like_magic`). Much of the gap is Magic's capacitance to the rppd bodies' floating nets, which kpex
@@ -295,19 +377,20 @@ current to start from.
 | VDD, VSS | supply | rails |
 
 Bench `bias` (`benches/bias.sp`) puts ev_bias_rep on the tail of one x1 cell steered to Y_N and
-measures it at both corners (`signoff sim signoff/evencurrent.toml bias`):
+measures it at every corner (commit 2ec625d, `signoff sim signoff/evencurrent.toml bias`):
 
-| figure | tt | ss | row |
-|---|---|---|---|
-| VTAIL, regulated | 0.680 V | 0.735 V | |
-| VBIAS | 0.339 V | 0.240 V | |
-| x1 tail current after the 10 ns ramp | 44.7 uA | 35.3 uA | tail_x1: 25 to 60 uA |
-| VTAIL within 1% of its regulated level, from the start of a 10 ns ramp | 14.4 ns | 25.7 ns | bias_settle: <= 500 ns |
-| the same after a 1 us ramp | 958 ns | 747 ns | bias_settle_1us: <= 1500 ns |
-| tail current after a 1 ms ramp, change | under 0.001 % | under 0.001 % | bias_slow_ramp: <= 1 % |
-| loop gain at 1 kHz | 29.0 dB | 23.4 dB | |
-| unity-gain frequency | 130 MHz | 40 MHz | |
-| phase margin | 81.7 deg | 89.1 deg | bias_pm_min: >= 45 deg |
+| figure | tt | ss | ff | row |
+|---|---|---|---|---|
+| VTAIL, regulated | 0.680 V | 0.735 V | 0.640 V | |
+| VTAIL less the corner's `vtail` | -0.19 mV | -0.40 mV | -0.25 mV | bias_vtail_match: -5 to 5 mV |
+| VBIAS | 0.339 V | 0.240 V | 0.478 V | |
+| x1 tail current after the 10 ns ramp | 44.7 uA | 35.3 uA | 55.7 uA | tail_x1: 25 to 60 uA |
+| VTAIL within 1% of its regulated level, from the start of a 10 ns ramp | 14.4 ns | 25.7 ns | 10.8 ns | bias_settle: <= 500 ns |
+| the same after a 1 us ramp | 958 ns | 747 ns | 958 ns | bias_settle_1us: <= 1500 ns |
+| tail current after a 1 ms ramp, change | under 0.001 % | under 0.001 % | under 0.001 % | bias_slow_ramp: <= 1 % |
+| loop gain at 1 kHz | 29.0 dB | 23.4 dB | 30.3 dB | |
+| unity-gain frequency | 130 MHz | 40 MHz | 278 MHz | |
+| phase margin | 81.7 deg | 89.1 deg | 75.3 deg | bias_pm_min: >= 45 deg |
 
 The regulated VTAIL is the operating point of the same circuit at a steady VDD. The bench fails,
 and prints no figure, when the ramped VTAIL is outside 1% of it during the last 200 ns of the
@@ -320,8 +403,9 @@ The swing follows the tail current: the swing bench's least swing (0.387 V at tt
 the tail current times Y's load taken from the extracted netlist (44.75 uA times 8898 ohm, 0.398 V),
 as `pytest -s tests/test_bench_second_look.py -k extracted_load` prints. The swing stays a
 little under VDD / 3 (0.387 to 0.394 V against 0.400 V at tt, 0.330 to 0.334 V against 0.360 V
-at ss, bench `swing`), because the loop's finite gain leaves the replica's output above the reference.
+at ss, 0.435 to 0.444 V against 0.440 V at ff; commit 2ec625d, `signoff sim
+signoff/evencurrent.toml swing`), because the loop's finite gain leaves the replica's output above the reference.
 
-The cells' signoff fixtures still drive VTAIL from a fixed 0.74 V source at both corners, because a
-fixture's subcircuit is charged to the cell's leakage. The levels above are to move into the
-locked corners' parameters; `signoff/pending` holds this as the row `plan:bias:stand_in`.
+The cells' signoff fixtures and their characterisation hold VTAIL and VBIAS at the corners'
+`vtail` and `vbias`, the regulated levels above rounded to the millivolt; the benches of the
+specification's rows run on an ev_bias_rep instance.
