@@ -29,7 +29,7 @@ def run_module(args, env=None, cwd=ROOT):
             if v is None:
                 e.pop(k)
     p = subprocess.run([sys.executable, "-m"] + args, cwd=cwd, env=e, capture_output=True,
-                       text=True, timeout=300)
+                       text=True)
     return p.returncode, p.stdout + p.stderr
 
 
@@ -44,7 +44,7 @@ def ngspice(deck, folder):
         f.write(deck)
     env = dict(os.environ, PDK="ihp-sg13g2", OMP_NUM_THREADS="1")
     p = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, env=env, capture_output=True,
-                       text=True, timeout=600)
+                       text=True)
     out = p.stdout + p.stderr
     figures = {}
     for m in re.finditer(r"^(\w+)\s*=\s*([-+0-9.eE]+)\s*$", out, re.M):

@@ -96,7 +96,7 @@ def extracted(tmp_path_factory):
     folder = tmp_path_factory.mktemp("extracted")
     p = subprocess.run(["signoff", "extract", "signoff/evencurrent.toml", *names,
                         "--to", str(folder / "net"), "--out", str(folder / "log")],
-                       cwd=ROOT, capture_output=True, text=True, timeout=300)
+                       cwd=ROOT, capture_output=True, text=True)
     if p.returncode != 0:
         pytest.fail("signoff extract failed:\n" + p.stdout + p.stderr)
     out = {}

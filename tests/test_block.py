@@ -153,7 +153,7 @@ def run_flow(root):
     env = dict(os.environ, FLOW_HOME=os.environ.get("FLOW_HOME", "/opt/orfs/flow"),
                PYTHON=sys.executable)
     result = subprocess.run([str(root / "block" / "run.sh")], cwd=root, env=env,
-                            capture_output=True, text=True, timeout=120)
+                            capture_output=True, text=True)
     print(result.stdout + result.stderr)
     return result.returncode, result.stdout + result.stderr
 

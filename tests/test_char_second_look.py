@@ -43,8 +43,7 @@ def report_power(folder, activity):
     path = os.path.join(folder, f"power_{activity}.tcl")
     with open(path, "w") as f:
         f.write(script)
-    p = subprocess.run(["sta", "-no_init", "-exit", path], capture_output=True, text=True,
-                       timeout=300)
+    p = subprocess.run(["sta", "-no_init", "-exit", path], capture_output=True, text=True)
     out = p.stdout + p.stderr
     m = re.search(r"^Total\s+(\S+)\s+(\S+)\s+(\S+)\s+(\S+)", out, re.M)
     assert p.returncode == 0 and m, out

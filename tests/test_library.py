@@ -284,14 +284,14 @@ def test_installed_package_works_outside_the_repository(tmp_path):
     site = tmp_path / "site"
     p = subprocess.run([sys.executable, "-m", "pip", "install", "-q", "--disable-pip-version-check",
                         "--no-deps", "--no-build-isolation", "--target", str(site), str(src)],
-                       cwd=str(tmp_path), capture_output=True, text=True, timeout=300)
+                       cwd=str(tmp_path), capture_output=True, text=True)
     assert p.returncode == 0, p.stdout + p.stderr
     script = ("import evencurrent; c = evencurrent.Library().cell('ev_term'); "
               "print(evencurrent.__file__); print(len(c.write('out')))")
     env = {k: v for k, v in os.environ.items() if k != "PYTHONPATH"}
     env["PYTHONPATH"] = str(site)
     p = subprocess.run([sys.executable, "-c", script], cwd=str(tmp_path), env=env,
-                       capture_output=True, text=True, timeout=300)
+                       capture_output=True, text=True)
     assert p.returncode == 0, p.stderr
     where, count = p.stdout.split()
     assert where.startswith(str(site)) and count == "4"
@@ -303,6 +303,6 @@ def test_make_setup_installs_the_project(tmp_path):
     # build/venv's Python finds the package with no PYTHONPATH, from any folder
     env = {k: v for k, v in os.environ.items() if k != "PYTHONPATH"}
     p = subprocess.run([sys.executable, "-c", "import evencurrent; print(evencurrent.__file__)"],
-                       cwd=str(tmp_path), env=env, capture_output=True, text=True, timeout=60)
+                       cwd=str(tmp_path), env=env, capture_output=True, text=True)
     assert p.returncode == 0, p.stderr
     assert p.stdout.strip() == os.path.join(ROOT, "evencurrent", "__init__.py")

@@ -188,12 +188,12 @@ where no logic cell stands.
 | pieces of each rail and track across a row | 1 | 1 | `python -m evencurrent.check.row ev_tap`, `... ev_fill` |
 
 Figures at commit db579e3 (`signoff sim signoff/evencurrent.toml tap fill` and the commands
-named); the low-resistance figures at the commit that added them, after 2ec625d. The tap's
-resistance is its contact (the kit's 17 ohm, 22 ohm at the high corner, 8 ohm at the low one)
-and its Metal1 strip (0.110 ohm a square, 0.135 ohm high, 0.085 ohm low), by the values of the kit's Magic extraction
-rules. The row check places two copies of the cell, the second mirrored, between two
-ev_cml_inv_x1 and counts the pieces of each band. signoff's benches simulate netlists, so these two
-are the project's own checks, run by `tests/test_row_tap.py`.
+named); the low-resistance figures at commit 1dd8ae8 (`python -m evencurrent.check.tap --res
+bcs`). The tap's resistance is its contact (the kit's 17 ohm, 22 ohm at the high corner, 8 ohm at
+the low one) and its Metal1 strip (0.110 ohm a square, 0.135 ohm high, 0.085 ohm low), by the
+values of the kit's Magic extraction rules. The row check places two copies of the cell, the
+second mirrored, between two ev_cml_inv_x1 and counts the pieces of each band. signoff's benches
+simulate netlists, so these two are the project's own checks, run by `tests/test_row_tap.py`.
 
 ## Routed block
 
