@@ -5,6 +5,7 @@ import dataclasses
 import glob
 import os
 import re
+import subprocess
 import sys
 import tomllib
 
@@ -86,6 +87,302 @@ def read_def(path):
     return Block(design[1], masters, special)
 
 
+@dataclasses.dataclass
+class Axes:
+    slews: dict     # input pin: (start, end) in ps
+    loads: dict     # output pin: (start, end) in fF
+
+
+@dataclasses.dataclass
+class Timing:
+    checks: dict    # "max slew", "max capacitance": [(pin, limit, value, slack, status)]
+    violators: list
+    counts: tuple   # max slew and max capacitance violations
+    pins: dict      # pin: (cell, direction, (min rise, max rise, min fall, max fall) in ps)
+
+
+LIBERTY_TOKEN = re.compile(r'\s*(?:(\w+)\s*\(([^)]*)\)\s*([{;])'
+                           r'|(\w+)\s*:\s*("[^"]*"|[^;]*?)\s*;|(\}))', re.S)
+TABLES = ("cell_rise", "cell_fall", "rise_transition", "fall_transition")
+
+
+def liberty_groups(text):
+    """The group tree of a Liberty text, as (kind, name, attributes, children)."""
+    text = re.sub(r"/\*.*?\*/", " ", text, flags=re.S).replace("\\\n", " ")
+    root = ("", "", {}, [])
+    stack = [root]
+    position = 0
+    while text[position:].strip():
+        found = LIBERTY_TOKEN.match(text, position)
+        if not found:
+            line = text.count("\n", 0, position) + 1
+            raise BlockError(f"Liberty not understood at line {line}")
+        kind, args, end, key, value, close = found.groups()
+        if close and len(stack) == 1:
+            raise BlockError("Liberty has one } too many")
+        if close:
+            stack.pop()
+        elif end == "{":
+            group = (kind, args.strip().strip('"'), {}, [])
+            stack[-1][3].append(group)
+            stack.append(group)
+        elif kind:
+            stack[-1][2][kind] = args.strip()
+        else:
+            stack[-1][2][key] = value.strip().strip('"')
+        position = found.end()
+    if len(stack) != 1:
+        raise BlockError("Liberty is cut off")
+    return root[3]
+
+
+def unit_scale(text, units):
+    """The factor from a Liberty unit ("1ns", "1,pf") to ps or fF."""
+    found = re.fullmatch(r"\s*([\d.]+)\s*,?\s*([a-z]+)\s*", text.lower())
+    if not found or found[2] not in units:
+        raise BlockError(f"Liberty unit {text!r} is not one of {sorted(units)}")
+    return float(found[1]) * units[found[2]]
+
+
+def axis(text, scale):
+    try:
+        return [float(value) * scale for value in re.split(r"[\s,\"]+", text) if value]
+    except ValueError:
+        raise BlockError(f"Liberty axis {text!r} is not numbers") from None
+
+
+def span(axes):
+    """The range that every one of the axes covers."""
+    return max(values[0] for values in axes), min(values[-1] for values in axes)
+
+
+def read_axes(path):
+    """{cell: Axes} of the cells that have timing tables, in ps and fF."""
+    libraries = [group for group in liberty_groups(read_text(path, "Liberty"))
+                 if group[0] == "library"]
+    if not libraries:
+        raise BlockError(f"{path} holds no library group")
+    _, _, attributes, children = libraries[0]
+    ps = unit_scale(attributes.get("time_unit", ""), {"ns": 1000.0, "ps": 1.0})
+    ff = unit_scale(attributes.get("capacitive_load_unit", ""), {"pf": 1000.0, "ff": 1.0})
+    templates = {name: body for kind, name, body, _ in children if kind == "lu_table_template"}
+
+    out = {}
+    for _, cell, _, groups in (group for group in children if group[0] == "cell"):
+        pins = [(name, body, pin_groups) for kind, name, body, pin_groups in groups
+                if kind == "pin"]
+        slews, loads = {}, {}
+        for pin, _, pin_groups in pins:
+            for _, _, timing, tables in (group for group in pin_groups if group[0] == "timing"):
+                for table, name, index, _ in (group for group in tables if group[0] in TABLES):
+                    index = {**templates.get(name, {}), **index}
+                    by_variable = {index.get(f"variable_{k}"): index.get(f"index_{k}")
+                                   for k in (1, 2)}
+                    slew = by_variable.get("input_net_transition")
+                    load = by_variable.get("total_output_net_capacitance")
+                    if slew is None or load is None:
+                        raise BlockError(f"{cell}/{pin}: {table} has no axis of slew and load")
+                    slews.setdefault(timing.get("related_pin"), []).append(axis(slew, ps))
+                    loads.setdefault(pin, []).append(axis(load, ff))
+        if not loads:
+            continue
+
+        # the characteriser drives a complement with its true pin's slew
+        for pin, body, _ in pins:
+            if body.get("direction") == "input" and pin.endswith("_N") and pin not in slews \
+                    and pin[:-2] in slews:
+                slews[pin] = slews[pin[:-2]]
+        out[cell] = Axes({pin: span(axes) for pin, axes in slews.items()},
+                         {pin: span(axes) for pin, axes in loads.items()})
+    if not out:
+        raise BlockError(f"{path} holds no timing table")
+    return out
+
+
+STA_SCRIPT = """read_liberty {liberty}
+read_verilog {verilog}
+link_design {design}
+read_sdc {sdc}
+read_spef {spef}
+set_cmd_units -time ps -capacitance fF
+puts "@units"
+report_units
+puts "@paths"
+report_checks -format end
+{body}
+puts "@end"
+"""
+
+TIMING_REPORTS = """puts "@checks"
+report_check_types -max_slew -max_capacitance -max_count 1000000 -digits 6 -no_line_splits
+puts "@violators"
+report_check_types -max_slew -max_capacitance -violators -digits 6 -no_line_splits
+puts "@counts [sta::max_slew_violation_count] [sta::max_capacitance_violation_count]"
+foreach instance [get_cells *] {
+  set cell [get_property $instance ref_name]
+  foreach pin [get_pins -of_objects $instance] {
+    set slews {}
+    foreach name {slew_min_rise slew_max_rise slew_min_fall slew_max_fall} {
+      lappend slews [get_property $pin $name]
+    }
+    puts "@pin [get_full_name $pin] $cell [get_property $pin direction] $slews"
+  }
+}"""
+
+
+def run_sta(liberty, verilog, sdc, spef, folder, body=TIMING_REPORTS, design="ev_block"):
+    """OpenSTA's output on the routed block: its files read, units of ps and fF, the paths'
+    ends, then body. OpenSTA 3.1.0 stops on a segmentation fault when a pin's arrival property
+    is read before any report has timed the design, so the paths' ends come first."""
+    for path, what in ((liberty, "Liberty"), (verilog, "netlist"), (sdc, "SDC"),
+                       (spef, "SPEF")):
+        read_text(path, what)
+    script = os.path.join(folder, "timing.tcl")
+    with open(script, "w") as f:
+        f.write(STA_SCRIPT.format(liberty=os.path.abspath(liberty),
+                                  verilog=os.path.abspath(verilog), design=design,
+                                  sdc=os.path.abspath(sdc), spef=os.path.abspath(spef),
+                                  body=body))
+    result = subprocess.run(["sta", "-no_init", "-no_splash", "-exit", script], cwd=folder,
+                            capture_output=True, text=True)
+    text = result.stdout + result.stderr
+    if result.returncode != 0:
+        raise BlockError(f"OpenSTA stopped with exit status {result.returncode}: "
+                         + " | ".join(text.strip().splitlines()[-3:]))
+    return text
+
+
+def sections(text):
+    """[(marker, words, lines)] of each @marker line in OpenSTA's output and the lines after
+    it; the output must reach @end."""
+    out = []
+    for line in text.splitlines():
+        if line.startswith("@"):
+            marker, _, words = line[1:].partition(" ")
+            out.append((marker, words.split(), []))
+        elif out:
+            out[-1][2].append(line)
+    if not out or out[-1][0] != "end":
+        raise BlockError("OpenSTA's output stops before its end: "
+                         + " | ".join(text.strip().splitlines()[-3:]))
+    return out
+
+
+CHECK_ROW = re.compile(r"(\S+)\s+(-?[\d.]+)\s+(-?[\d.]+)\s+(-?[\d.]+)\s+\((MET|VIOLATED)\)")
+CHECK_HEADS = {"max slew": "Slew", "max capacitance": "Cap"}
+
+
+def parse_checks(lines):
+    """{check: [(pin, limit, value, slack, status)]} of a report_check_types text."""
+    out = {}
+    check = None
+    for line in (line.strip() for line in lines):
+        if not line or set(line) == {"-"}:
+            continue
+        if line in CHECK_HEADS:
+            check = line
+            out[check] = []
+            continue
+        if check and line.split() == ["Pin", "Limit", CHECK_HEADS[check], "Slack"]:
+            continue
+        row = CHECK_ROW.fullmatch(line)
+        if not check or not row:
+            raise BlockError(f"report_check_types line not understood: {line!r}")
+        pin, limit, value, slack, status = row.groups()
+        out[check].append((pin, float(limit), float(value), float(slack), status))
+    return out
+
+
+def parse_timing(text):
+    """The Timing in OpenSTA's output of TIMING_REPORTS."""
+    found = {}
+    pins = {}
+    for marker, words, lines in sections(text):
+        if marker == "pin":
+            try:
+                pin, cell, direction, *slews = words
+                pins[pin] = (cell, direction, tuple(float(slew) for slew in slews))
+            except ValueError:
+                raise BlockError(f"pin line not understood: {' '.join(words)!r}") from None
+            if len(slews) != 4:
+                raise BlockError(f"pin line not understood: {' '.join(words)!r}")
+        elif marker in found:
+            raise BlockError(f"OpenSTA's output has @{marker} twice")
+        else:
+            found[marker] = (words, lines)
+    for marker in ("units", "checks", "violators", "counts"):
+        if marker not in found:
+            raise BlockError(f"OpenSTA's output has no @{marker}")
+    if not pins:
+        raise BlockError("OpenSTA's output has no @pin")
+
+    units = dict(line.split() for line in found["units"][1] if len(line.split()) == 2)
+    if units.get("time") != "1ps" or units.get("capacitance") != "1fF":
+        raise BlockError(f"OpenSTA's units are not ps and fF: {units}")
+    checks = parse_checks(found["checks"][1])
+    for check in CHECK_HEADS:
+        if not checks.get(check):
+            raise BlockError(f"report_check_types gave no {check} row")
+    violators = [row for rows in parse_checks(found["violators"][1]).values() for row in rows]
+    counts = found["counts"][0]
+    if len(counts) != 2 or not all(count.isdigit() for count in counts):
+        raise BlockError(f"violation counts not understood: {counts}")
+    return Timing(checks, violators, tuple(int(count) for count in counts), pins)
+
+
+def axis_rows(timing, axes):
+    """(pin, cell, quantity, values, (start, end)) of every pin that a table times: an
+    input's slews in ps, an output's load in fF from the max capacitance check."""
+    loads = {row[0]: row[2] for row in timing.checks["max capacitance"]}
+    rows = []
+    for pin, (cell, direction, slews) in sorted(timing.pins.items()):
+        name = pin.rpartition("/")[2]
+        if cell not in axes:
+            continue
+        if direction == "input" and name in axes[cell].slews:
+            rows.append((pin, cell, "slew", slews, axes[cell].slews[name]))
+        elif direction == "output" and name in axes[cell].loads:
+            rows.append((pin, cell, "load", (loads[pin],) if pin in loads else (),
+                         axes[cell].loads[name]))
+    return rows
+
+
+UNITS = {"slew": "ps", "load": "fF"}
+
+
+def limit_problems(timing):
+    """Max slew and max capacitance violations."""
+    problems = [f"{check} violated at {pin}: {value:g} against {limit:g}"
+                for check, rows in timing.checks.items()
+                for pin, limit, value, slack, status in rows if status != "MET" or slack < 0]
+    problems += [f"violator {pin}: {value:g} against {limit:g}"
+                 for pin, limit, value, _, _ in timing.violators]
+    if timing.counts != (0, 0):
+        problems.append(f"OpenSTA counts {timing.counts[0]} max slew and {timing.counts[1]} "
+                        "max capacitance violations")
+    return problems
+
+
+def axis_problems(timing, axes):
+    """Pins timed past either end of their tables' axis."""
+    problems = []
+    rows = axis_rows(timing, axes)
+    if not rows:
+        problems.append("no pin of the block is timed by a table")
+    for pin, cell, quantity, values, (start, end) in rows:
+        if not values:
+            problems.append(f"{pin}: OpenSTA reports no load")
+        for value in values:
+            if not round(start, 6) <= round(value, 6) <= round(end, 6):
+                problems.append(f"{pin}: {quantity} {value:g} {UNITS[quantity]} outside the "
+                                f"axis {start:g} to {end:g} {UNITS[quantity]} of {cell}")
+    return problems
+
+
+def timing_problems(timing, axes):
+    return limit_problems(timing) + axis_problems(timing, axes)
+
+
 def library_cells(config):
     """The [library] cells of a signoff configuration."""
     with open(config, "rb") as f:
@@ -163,10 +460,30 @@ def main(argv=None):
     result.add_argument("--config", required=True,
                         help="signoff configuration with the [library] cells")
     result.add_argument("--lef", nargs="+", required=True)
+    timing = commands.add_parser(
+        "timing", help="OpenSTA on the routed block: no max slew or max capacitance "
+                       "violation, and every pin inside its Liberty tables' axes")
+    timing.add_argument("--liberty", required=True)
+    timing.add_argument("--verilog", required=True, help="the routed netlist")
+    timing.add_argument("--sdc", required=True)
+    timing.add_argument("--spef", required=True)
+    timing.add_argument("--folder", default=".", help="where OpenSTA's script is written")
     args = parser.parse_args(argv)
 
-    lefs = sorted({path for pattern in args.lef for path in (glob.glob(pattern) or [pattern])})
     try:
+        if args.command == "timing":
+            print(f"check_block: OpenSTA on {args.verilog} with {args.liberty}")
+            axes = read_axes(args.liberty)
+            timing = parse_timing(run_sta(args.liberty, args.verilog, args.sdc, args.spef,
+                                          args.folder))
+            for pin, cell, quantity, values, (start, end) in axis_rows(timing, axes):
+                print(f"check_block: {pin} ({cell}) {quantity} "
+                      f"{' '.join(f'{value:.1f}' for value in values)} {UNITS[quantity]}, "
+                      f"axis {start:g} to {end:g}")
+            return report(timing_problems(timing, axes),
+                          "no max slew or max capacitance violation; every pin inside its axes")
+        lefs = sorted({path for pattern in args.lef
+                       for path in (glob.glob(pattern) or [pattern])})
         if args.command == "netlist":
             print(f"check_block: {args.netlist} against {args.liberty} "
                   f"and {len(lefs)} LEF files")

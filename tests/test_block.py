@@ -13,10 +13,15 @@ import pytest
 
 from conftest import CASES, ROOT, run_module
 from evencurrent import template
+from evencurrent.char import config
 from evencurrent.check import density
 
 FINAL_DEF = os.path.join(ROOT, "build", "block", "6_final.def")
 FINAL_GDS = os.path.join(ROOT, "build", "block", "6_final.gds")
+FINAL_VERILOG = os.path.join(ROOT, "build", "block", "6_final.v")
+FINAL_SPEF = os.path.join(ROOT, "build", "block", "6_final.spef")
+SDC = os.path.join(ROOT, "block", "constraint.sdc")
+CORNERS = ("tt", "ss", "ff")
 DENSITY_CASES = os.path.join(CASES, "density")
 
 # Activ and GatPoly density, which metal fill can't give: the chip's own filler
@@ -305,3 +310,246 @@ def test_density_deck_that_crashes_fails(tmp_path, runner, message):
                                  "--out", str(tmp_path / "out")], env={"PDK_ROOT": str(kit)})
     print(output)
     assert status == 2 and message in output
+
+def liberty_of(corner):
+    path = os.path.join(ROOT, "build", "views", "lib", f"evencurrent_{corner}.lib")
+    if not os.path.exists(path):
+        pytest.fail(f"{path} is missing: run `make char` before this test")
+    return path
+
+
+def sta_on_block(folder, corner="tt", sdc=SDC):
+    """OpenSTA's reports on the routed block at a corner, parsed."""
+    for path in (FINAL_VERILOG, FINAL_SPEF):
+        if not os.path.exists(path):
+            pytest.fail(f"{path} is missing: run `make block` before this test")
+    os.makedirs(folder, exist_ok=True)
+    text = check_block.run_sta(liberty_of(corner), FINAL_VERILOG, str(sdc), FINAL_SPEF,
+                               str(folder))
+    return check_block.parse_timing(text)
+
+
+@pytest.fixture(scope="module")
+def timings(tmp_path_factory):
+    """{corner: (Timing, Axes)}, OpenSTA run once a corner on the same SPEF."""
+    out = {}
+    for corner in CORNERS:
+        print(f"OpenSTA on the routed block at {corner}")
+        folder = tmp_path_factory.mktemp(f"sta_{corner}")
+        out[corner] = (sta_on_block(folder, corner), check_block.read_axes(liberty_of(corner)))
+    return out
+
+
+@pytest.mark.parametrize("corner", CORNERS)
+def test_block_meets_slew_and_capacitance_limits(timings, corner):
+    timing, _ = timings[corner]
+    for check, rows in timing.checks.items():
+        worst = min(rows, key=lambda row: row[3])
+        print(f"{corner} {check}: {len(rows)} pins, least slack {worst[3]:g} at {worst[0]}")
+    print(f"{corner} violators {len(timing.violators)}, counts {timing.counts}")
+    assert check_block.limit_problems(timing) == []
+
+
+@pytest.mark.parametrize("corner", CORNERS)
+def test_block_is_timed_within_the_axes(timings, corner):
+    timing, axes = timings[corner]
+    rows = check_block.axis_rows(timing, axes)
+    largest = {}
+    for pin, cell, quantity, values, (start, end) in rows:
+        unit = check_block.UNITS[quantity]
+        print(f"{corner} {pin:22} {cell:15} {quantity} "
+              f"{' '.join(f'{value:6.1f}' for value in values)} {unit}, axis {start:g} to {end:g}")
+        largest[cell, quantity] = max([largest.get((cell, quantity), 0.0), *values])
+    timed = {row[0] for row in rows}
+    for pin, (cell, direction, _) in sorted(timing.pins.items()):
+        if pin not in timed and pin.rpartition("/")[2] in ("A", "A_N", "Y", "Y_N"):
+            print(f"{corner} {pin:22} {cell:15} {direction}, no table")
+    for (cell, quantity), value in sorted(largest.items()):
+        print(f"{corner} largest {quantity} of {cell}: {value:.1f} "
+              f"{check_block.UNITS[quantity]}")
+    assert check_block.axis_problems(timing, axes) == []
+
+
+def test_axes_read_from_the_liberty():
+    axes = check_block.read_axes(liberty_of("tt"))
+    cml = (config.SLEWS_CML[0] * 1000, config.SLEWS_CML[-1] * 1000)
+    cmos = (config.SLEWS_CMOS[0] * 1000, config.SLEWS_CMOS[-1] * 1000)
+    for cell, found in sorted(axes.items()):
+        print(cell, found)
+    assert axes["ev_cml_inv_x1"].slews == {"A": cml, "A_N": cml}
+    assert axes["ev_cml2cmos_x1"].slews == {"A": cml, "A_N": cml}
+    assert axes["ev_cmos2cml_x1"].slews == {"A": cmos}
+    assert axes["ev_cml_drv_x1"].loads["Y_N"] == (config.LOADS_WIDE[0] * 1000,
+                                                  config.LOADS_WIDE[-1] * 1000)
+    assert axes["ev_cml_inv_x1"].loads["Y"] == (config.LOADS[0] * 1000, config.LOADS[-1] * 1000)
+    assert "ev_term" not in axes
+
+
+def test_block_past_the_slew_limit_fails(tmp_path):
+    (tmp_path / "tight.sdc").write_text(open(SDC).read().replace(
+        "set_max_transition 0.5", "set_max_transition 0.1"))
+    problems = check_block.limit_problems(sta_on_block(tmp_path, sdc=tmp_path / "tight.sdc"))
+    print("\n".join(problems))
+    assert any(problem.startswith("max slew violated at driver/A_N") for problem in problems)
+
+
+@pytest.mark.parametrize("transition", [0.0071, 0.51])
+def test_block_input_past_the_cmos_axis_fails(tmp_path, transition):
+    text = open(SDC).read()
+    assert "set_input_transition 0.03 " in text
+    (tmp_path / "input.sdc").write_text(text.replace("set_input_transition 0.03 ",
+                                                     f"set_input_transition {transition} "))
+    timing = sta_on_block(tmp_path, sdc=tmp_path / "input.sdc")
+    problems = check_block.axis_problems(timing, check_block.read_axes(liberty_of("tt")))
+    print("\n".join(problems))
+    assert len(problems) == 4
+    assert all(problem.startswith("input_converter/A: slew") and "axis 8 to 500 ps" in problem
+               for problem in problems)
+
+
+def test_sta_stopped_by_a_bad_sdc_fails(tmp_path):
+    (tmp_path / "bad.sdc").write_text(open(SDC).read() + "set_lod 0.004 [get_ports data_out]\n")
+    with pytest.raises(check_block.BlockError, match="OpenSTA stop") as error:
+        sta_on_block(tmp_path, sdc=tmp_path / "bad.sdc")
+    print(error.value)
+
+
+def test_sta_without_spef_fails(tmp_path):
+    with pytest.raises(check_block.BlockError, match="no SPEF"):
+        check_block.run_sta(liberty_of("tt"), FINAL_VERILOG, SDC, str(tmp_path / "none.spef"),
+                            str(tmp_path))
+
+
+SMALL_LIBERTY = """library (small) {
+  time_unit : "1ns";
+  capacitive_load_unit (1,pf);
+  lu_table_template (delay) {
+    variable_1 : input_net_transition;
+    variable_2 : total_output_net_capacitance;
+    index_1 ("0.016, 0.1, 0.5");
+    index_2 ("0.001, 0.01");
+  }
+  cell (ev_small) {
+    pin (A) { direction : "input"; }
+    pin (A_N) { direction : "input"; }
+    pin (Y) {
+      direction : "output";
+      timing () {
+        related_pin : "A";
+        cell_rise (delay) { values ("1, 2", "3, 4", "5, 6"); }
+        rise_transition (delay) {
+          index_1 ("0.016, 0.1, 0.5");
+          index_2 ("0.001, 0.01");
+          values ("1, 2", "3, 4", "5, 6");
+        }
+      }
+    }
+  }
+}
+"""
+
+
+def status(slack):
+    return "(MET)" if slack >= 0 else "(VIOLATED)"
+
+
+def sta_text(slew=100.0, load=5.0, violators="", units=" time 1ps\n capacitance 1fF\n"):
+    """OpenSTA's output of TIMING_REPORTS for one instance of ev_small."""
+    return f"""@units
+{units}@checks
+max slew
+
+Pin                                     Limit     Slew    Slack
+---------------------------------------------------------------
+small/A                               500.000  {slew:.3f}  {500 - slew:.3f} {status(500 - slew)}
+
+max capacitance
+
+Pin                                     Limit      Cap    Slack
+---------------------------------------------------------------
+small/Y                                10.000    {load:.3f}    {10 - load:.3f} {status(10 - load)}
+
+@violators
+{violators}
+@counts 0 0
+@pin small/A ev_small input {slew} {slew} {slew} {slew}
+@pin small/A_N ev_small input 100.0 100.0 100.0 100.0
+@pin small/Y ev_small output 50.0 50.0 50.0 50.0
+@end
+"""
+
+
+@pytest.fixture
+def small_axes(tmp_path):
+    path = tmp_path / "small.lib"
+    path.write_text(SMALL_LIBERTY)
+    return check_block.read_axes(str(path))
+
+
+def test_small_liberty_axes(small_axes):
+    assert small_axes["ev_small"].slews == {"A": (16.0, 500.0), "A_N": (16.0, 500.0)}
+    assert small_axes["ev_small"].loads == {"Y": (1.0, 10.0)}
+
+
+@pytest.mark.parametrize("slew, inside", [(15.0, False), (17.0, True), (499.0, True),
+                                          (501.0, False)])
+def test_slew_a_picosecond_from_an_axis_end(small_axes, slew, inside):
+    problems = check_block.axis_problems(check_block.parse_timing(sta_text(slew=slew)),
+                                         small_axes)
+    print(problems)
+    assert (problems == []) == inside
+    assert inside or problems == [f"small/A: slew {slew:g} ps outside the axis 16 to 500 ps "
+                                  "of ev_small"] * 4
+
+
+@pytest.mark.parametrize("load, inside", [(0.9, False), (1.1, True), (9.9, True),
+                                          (10.1, False)])
+def test_load_a_tenth_of_a_femtofarad_from_an_axis_end(small_axes, load, inside):
+    problems = check_block.axis_problems(check_block.parse_timing(sta_text(load=load)),
+                                         small_axes)
+    print(problems)
+    assert (problems == []) == inside
+
+
+def test_violator_row_fails(small_axes):
+    row = "small/A                               500.000  501.000  -1.000 (VIOLATED)"
+    timing = check_block.parse_timing(sta_text(violators=f"max slew\n\n{row}\n"))
+    assert check_block.limit_problems(timing) == ["violator small/A: 501 against 500"]
+
+
+@pytest.mark.parametrize("garble", [
+    lambda text: "",
+    lambda text: text.replace("@end\n", ""),
+    lambda text: text.replace("@violators\n", ""),
+    lambda text: text.replace("@counts 0 0", "@counts none"),
+    lambda text: text.replace("(MET)", "(met)", 1),
+    lambda text: text.replace("  100.000 ", "  1O0.000 ", 1),
+    lambda text: text.replace("max capacitance", "max cap"),
+    lambda text: text[:text.index("max capacitance")] + text[text.index("@violators"):],
+    lambda text: text.replace("1ps", "1ns"),
+    lambda text: text.replace("input 100.0 100.0 100.0 100.0", "input 100.0 100.0 100.0"),
+    lambda text: text.replace("@pin small/Y ev_small output 50.0 50.0 50.0 50.0\n", "")
+                     .replace("@pin small/A_N ev_small input 100.0 100.0 100.0 100.0\n", "")
+                     .replace("@pin small/A ev_small input 100.0 100.0 100.0 100.0\n", ""),
+], ids=["empty", "cut_off", "no_violators", "counts", "status", "number", "section",
+        "no_capacitance", "units", "pin_line", "no_pins"])
+def test_garbled_report_fails(garble):
+    text = garble(sta_text())
+    assert text != sta_text()
+    with pytest.raises(check_block.BlockError) as error:
+        check_block.parse_timing(text)
+    print(error.value)
+
+
+def test_output_without_load_fails(small_axes):
+    text = sta_text().replace("small/Y                                10.000", "small/Z"
+                              "                                10.000")
+    problems = check_block.axis_problems(check_block.parse_timing(text), small_axes)
+    assert problems == ["small/Y: OpenSTA reports no load"]
+
+
+def test_liberty_cut_off_fails(tmp_path):
+    path = tmp_path / "cut.lib"
+    path.write_text(SMALL_LIBERTY[:SMALL_LIBERTY.index("rise_transition")])
+    with pytest.raises(check_block.BlockError, match="cut off"):
+        check_block.read_axes(str(path))
