@@ -199,6 +199,64 @@ def read_axes(path):
     return out
 
 
+def complement_net(name):
+    return name[:-2] if name.lower().endswith("_n") else name + "_n"
+
+
+def pair_spef(text):
+    """The SPEF with each coupling capacitor between a net and its complement (NAME and
+    NAME_n) moved to ground on both nets at twice its value, and each net's total raised to
+    match. The two nets of a CML pair always move in antiphase, so such a capacitor carries
+    twice its charge, while STA grounds a coupling capacitor at its value once."""
+    names = dict(re.findall(r"^(\*\d+) (\S+)$", text, re.M))
+    nets = re.findall(r"^\*D_NET (\S+) \S+\n(.*?)^\*END$", text, re.M | re.S)
+    if not nets:
+        raise BlockError("the SPEF holds no *D_NET")
+    owner = {}
+    for net, body in nets:
+        conn = re.search(r"^\*CONN\n(.*?)^\*(?:CAP|RES|END)", body + "*END", re.M | re.S)
+        if not conn:
+            raise BlockError(f"SPEF net {names.get(net, net)} has no *CONN section")
+        for line in conn.group(1).splitlines():
+            fields = line.split()
+            if len(fields) >= 2 and fields[0] in ("*I", "*P"):
+                owner[fields[1]] = net
+
+    def net_of(node):
+        return owner.get(node) or (node.split(":")[0] if node.split(":")[0] in names else None)
+
+    index = {name: key for key, name in names.items()}
+    out = text
+    for net, body in nets:
+        partner = index.get(complement_net(names.get(net, "")))
+        if partner is None:
+            continue
+        cap = re.search(r"^\*CAP\n(.*?)(?=^\*(?:RES|END))", body, re.M | re.S)
+        if not cap:
+            raise BlockError(f"SPEF net {names[net]} has no *CAP section")
+        moved = 0.0
+        lines = []
+        for line in cap.group(1).splitlines():
+            fields = line.split()
+            ends = [net_of(node) for node in fields[1:3]] if len(fields) == 4 else []
+            if sorted(ends) == sorted([net, partner]):
+                value = float(fields[3])
+                moved += value
+                own = fields[1] if ends[0] == net else fields[2]
+                lines.append(f"{fields[0]} {own} {2 * value:g}")
+            elif len(fields) in (3, 4):
+                lines.append(line)
+            else:
+                raise BlockError(f"SPEF net {names[net]}: capacitor line not understood: "
+                                 f"{line!r}")
+        head = re.search(rf"^\*D_NET {re.escape(net)} (\S+)$", out, re.M)
+        total = float(head.group(1)) + moved
+        new_body = body.replace(cap.group(0), "*CAP\n" + "\n".join(lines) + "\n", 1)
+        out = out.replace(f"*D_NET {net} {head.group(1)}\n{body}",
+                          f"*D_NET {net} {total:g}\n{new_body}", 1)
+    return out
+
+
 STA_SCRIPT = """read_liberty {liberty}
 read_verilog {verilog}
 link_design {design}
@@ -231,12 +289,15 @@ foreach instance [get_cells *] {
 
 
 def run_sta(liberty, verilog, sdc, spef, folder, body=TIMING_REPORTS, design="ev_block"):
-    """OpenSTA's output on the routed block: its files read, units of ps and fF, the paths'
-    ends, then body. OpenSTA 3.1.0 stops on a segmentation fault when a pin's arrival property
+    """OpenSTA's output on the routed block: its files read, the SPEF through pair_spef,
+    units of ps and fF, the paths' ends, then body. OpenSTA 3.1.0 stops on a segmentation fault when a pin's arrival property
     is read before any report has timed the design, so the paths' ends come first."""
-    for path, what in ((liberty, "Liberty"), (verilog, "netlist"), (sdc, "SDC"),
-                       (spef, "SPEF")):
+    for path, what in ((liberty, "Liberty"), (verilog, "netlist"), (sdc, "SDC")):
         read_text(path, what)
+    paired = os.path.join(folder, "pairs.spef")
+    with open(paired, "w") as f:
+        f.write(pair_spef(read_text(spef, "SPEF")))
+    spef = paired
     script = os.path.join(folder, "timing.tcl")
     with open(script, "w") as f:
         f.write(STA_SCRIPT.format(liberty=os.path.abspath(liberty),

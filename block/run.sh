@@ -41,3 +41,7 @@ echo "block: flow done in $(( $(date +%s) - start )) s"
 # check the result
 "$python" block/check_block.py block --def "$out/6_final.def" --config signoff/evencurrent.toml \
   --lef "$views/lef/*.lef"
+
+# time the result within the Liberty's axes
+"$python" block/check_block.py timing --liberty $views/lib/evencurrent_tt.lib \
+  --verilog "$out/6_final.v" --sdc block/constraint.sdc --spef "$out/6_final.spef" --folder "$out"

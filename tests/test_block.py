@@ -553,3 +553,73 @@ def test_liberty_cut_off_fails(tmp_path):
     path.write_text(SMALL_LIBERTY[:SMALL_LIBERTY.index("rise_transition")])
     with pytest.raises(check_block.BlockError, match="cut off"):
         check_block.read_axes(str(path))
+
+
+# ---- the SPEF of a pair
+
+PAIR_SPEF = """*SPEF "ieee 1481-1999"
+*C_UNIT 1 PF
+*NAME_MAP
+*1 y
+*2 y_n
+*3 other
+*4 drv
+*5 rcv
+*D_NET *1 0.004
+*CONN
+*I *4:Y O *D cell
+*I *5:A I *D cell
+*CAP
+1 *4:Y 0.001
+2 *1:3 *2:3 0.001
+3 *5:A_N *5:A 0.0005
+4 *1:3 *3:2 0.0015
+*RES
+1 *4:Y *5:A 10
+*END
+
+*D_NET *2 0.0025
+*CONN
+*I *4:Y_N O *D cell
+*I *5:A_N I *D cell
+*CAP
+1 *4:Y_N 0.001
+2 *1:3 *2:3 0.001
+3 *5:A *5:A_N 0.0005
+*RES
+1 *4:Y_N *5:A_N 10
+*END
+
+*D_NET *3 0.0015
+*CONN
+*I *5:B I *D cell
+*CAP
+1 *1:3 *3:2 0.0015
+*END
+"""
+
+
+def spef_nets(text):
+    """{net name: (total fF, [capacitor lines])}"""
+    names = dict(re.findall(r"^(\*\d+) (\S+)$", text, re.M))
+    out = {}
+    for net, total, body in re.findall(r"^\*D_NET (\S+) (\S+)\n(.*?)^\*END", text, re.M | re.S):
+        cap = re.search(r"\*CAP\n(.*?)(?:\*RES|$)", body, re.S).group(1)
+        out[names[net]] = (float(total) * 1e3, cap.strip().splitlines())
+    return out
+
+
+def test_pair_coupling_goes_to_ground_twice_on_both_nets_in_either_order():
+    nets = spef_nets(check_block.pair_spef(PAIR_SPEF))
+    assert nets["y"][0] == pytest.approx(5.5, abs=1e-9)
+    assert nets["y"][1] == ["1 *4:Y 0.001", "2 *1:3 0.002", "3 *5:A 0.001", "4 *1:3 *3:2 0.0015"]
+    assert nets["y_n"][0] == pytest.approx(4.0, abs=1e-9)
+    assert nets["y_n"][1] == ["1 *4:Y_N 0.001", "2 *2:3 0.002", "3 *5:A_N 0.001"]
+    assert nets["other"] == (pytest.approx(1.5, abs=1e-9), ["1 *1:3 *3:2 0.0015"])
+
+
+def test_pair_spef_with_a_garbled_capacitor_or_no_net_fails():
+    with pytest.raises(check_block.BlockError, match="capacitor line not understood"):
+        check_block.pair_spef(PAIR_SPEF.replace("2 *1:3 *2:3 0.001", "2 *1:3", 1))
+    with pytest.raises(check_block.BlockError, match="no \\*D_NET"):
+        check_block.pair_spef(PAIR_SPEF[:PAIR_SPEF.index("*D_NET")])

@@ -216,7 +216,8 @@ def line_deck(corner, sta, as_sta_models=False):
     """ev_cml_drv_x1 driving the routed line into ev_term and ev_cml2cmos_x1, its inputs
     ramped with OpenSTA's slews at driver/A and driver/A_N. As OpenSTA models it, ev_term
     is the fixture's resistors and its pins' capacitance, ev_cml2cmos_x1 its pins'
-    capacitance, and every coupling capacitor goes to ground at both ends."""
+    capacitance, and every coupling capacitor between line and line_n goes to ground at both
+    ends at twice its value, as the block's timing reads the SPEF (check_block.pair_spef)."""
     drv = config.logic_cells()["ev_cml_drv_x1"]
     vdd = corner["vdd"]
     low, high = drv.input_levels("A", vdd)
@@ -240,7 +241,9 @@ def line_deck(corner, sta, as_sta_models=False):
         lines.append(f"x{instance} {' '.join(nodes)} {cell}")
     wire = wire_lines(nets)
     if as_sta_models:
-        wire = [re.sub(r"^(cc_\S+) (\S+) (\S+) (\S+)$", r"\1_a \2 0 \4\n\1_b \3 0 \4", line)
+        wire = [re.sub(r"^(cc_\S+) (\S+) (\S+) (\S+)$",
+                       lambda m: f"{m[1]}_a {m[2]} 0 {2 * float(m[4]):.6g}\n"
+                                 f"{m[1]}_b {m[3]} 0 {2 * float(m[4]):.6g}", line)
                 for line in wire]
         lines += fixture_lines({"Y": "termination_A", "Y_N": "termination_A_N"}, "term")
         for instance, cell in INSTANCES.items():
@@ -351,24 +354,21 @@ LINE_CORNERS = ("tt", "ss")
 FIGURES = [f"delay driver/{pin} {edge}" for pin in ("A", "A_N") for edge in ("rise", "fall")] \
     + [f"slew output_converter/{pin} {edge}" for pin in ("A", "A_N") for edge in ("fall", "rise")]
 
-LOAD = ("OpenSTA grounds the 1.67 fF of coupling between line and line_n once, where the nets "
-        "move oppositely, and takes ev_term for its Liberty pin capacitance (2.35 fF at tt, "
-        "taken with A_N held, so that its own 1.02 fF from A to A_N counts once) and the "
-        "fixture's ideal resistors; ngspice of the line as OpenSTA models it lies within 5%")
+MODEL = ("OpenSTA's figure lies within 5% of ngspice of the line as OpenSTA models it (the "
+         "couplings between line and line_n grounded at twice their value, ev_term as the "
+         "fixture's resistors and its pin capacitance taken in antiphase, ev_cml2cmos_x1 as its "
+         "pin capacitance), so the difference lies between that lumped model and the extracted "
+         "line; which part of the model gives it was not measured")
 TABLE = ("OpenSTA's Y_N fall slew comes from ev_cml_drv_x1's table, interpolated between its "
          "points 100 and 200 ps and 6 and 15 fF, which overstates it, and from A_N's slew "
          "alone, where the pair moves on A - A_N and A's edge is the faster")
-BOTH = (TABLE + "; this outweighs the load that OpenSTA leaves out (the coupling between line "
-        "and line_n, moving oppositely, and ev_term's own capacitance from A to A_N)")
+BOTH = TABLE + "; the lumped model of the line adds to it"
 MISSES = {
     "extracted": {
-        **{(corner, figure): LOAD for corner in LINE_CORNERS for figure in FIGURES[:4]},
-        ("tt", "slew output_converter/A fall"): LOAD,
-        ("tt", "slew output_converter/A rise"): LOAD,
-        ("tt", "slew output_converter/A_N rise"): LOAD,
-        ("ss", "slew output_converter/A rise"): LOAD,
-        ("ss", "slew output_converter/A_N rise"): LOAD,
-        ("ss", "slew output_converter/A_N fall"): BOTH,
+        **{(corner, "delay driver/A_N fall"): MODEL for corner in LINE_CORNERS},
+        **{(corner, "slew output_converter/A_N fall"): BOTH for corner in LINE_CORNERS},
+        ("ss", "slew output_converter/A fall"): MODEL,
+        ("ss", "slew output_converter/A rise"): MODEL,
     },
     "as_sta_models": {(corner, "slew output_converter/A_N fall"): TABLE
                       for corner in LINE_CORNERS},
@@ -420,7 +420,7 @@ def test_missing_measure_fails():
 
 # ev_term's resistance against the fixture's
 
-RESISTANCE_TOLERANCE = 0.02
+RESISTANCE_TOLERANCE = 0.005
 
 
 def resistance_deck(corner):

@@ -520,3 +520,41 @@ def test_kpex_run_writes_only_table_rows(tmp_path):
     assert (root / merge.LIB_DIR / "evencurrent_tt.lib").read_text() == lib
     # the ss rows stay in the table
     assert ",ss,magic," in (root / merge.TABLE_DIR / "measured.csv").read_text()
+
+
+# ---- cells with no logic
+
+def test_pair_pins_are_driven_in_antiphase():
+    spec = config.static_cells(ROOT)["ev_term"]
+    text = benches.static_circuit(spec, config.corners(ROOT)["tt"], ["net.spice"], "/opt/pdk",
+                                  "A")
+    assert "va A 0 dc 1.2 ac 1\n" in text
+    assert "va_n A_N 0 dc 1.2 ac 1 180\n" in text
+    assert "vvtail VTAIL 0 dc 0\n" in text
+    bias = benches.static_circuit(spec, config.corners(ROOT)["tt"], ["net.spice"], "/opt/pdk",
+                                  "VTAIL")
+    assert "vvtail VTAIL 0 dc 0 ac 1\n" in bias and "ac 1 180" not in bias
+
+
+def test_termination_capacitance_counts_its_pair_coupling_twice(tmp_path):
+    """Hand figures of a stub ev_term: A has 1 fF to VSS, A_N 1.5 fF, 0.5 fF between them,
+    so in antiphase A loads its net with 2.0 fF and A_N with 2.5 fF; 100 kohm across the
+    supply draws 14.4 uW."""
+    root = project_copy(tmp_path, netlists=False)
+    (root / config.EXTRACTED).mkdir(parents=True)
+    (root / config.EXTRACTED / "ev_term.spice").write_text("\n".join([
+        ".subckt ev_term A A_N VTAIL VBIAS VDD VSS", "ca A VSS 1f", "can A_N VSS 1.5f",
+        "cpair A A_N 0.5f", "ct VTAIL VSS 0.3f", "cb VBIAS VSS 0.2f", "ra A VDD 10k",
+        "ran A_N VDD 10k", "rs VDD VSS 100k", ".ends", ""]))
+    spec = config.static_cells(str(root))["ev_term"]
+    piece = char.run_static_job(spec, config.corners(str(root))["tt"], str(root),
+                                os.environ["PDK_ROOT"])
+    with open(piece) as f:
+        p = json.load(f)
+    caps = {pin: c * 1e15 for pin, c in p["caps"].items()}
+    print(f"stub ev_term: {caps} fF, leakage {p['leakage'] * 1e6:.2f} uW")
+    assert caps["A"] == pytest.approx(2.0, rel=0.01)
+    assert caps["A_N"] == pytest.approx(2.5, rel=0.01)
+    assert caps["VTAIL"] == pytest.approx(0.3, rel=0.01)
+    assert caps["VBIAS"] == pytest.approx(0.2, rel=0.01)
+    assert p["leakage"] * 1e6 == pytest.approx(14.4, rel=1e-3)

@@ -12,8 +12,8 @@ module ev_cml_drv_x1 (A, A_N, Y, Y_N);
   assign Y_N = ~A_N;
   // delays at tt, 47 ps input slew and 4 fF load, from python -m evencurrent.char
   specify
-    (A => Y) = (0.0243, 0.0233);
-    (A_N => Y_N) = (0.0265, 0.0251);
+    (A => Y) = (0.0242, 0.0232);
+    (A_N => Y_N) = (0.0264, 0.0250);
   endspecify
 endmodule
 `endcelldefine

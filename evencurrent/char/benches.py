@@ -184,14 +184,23 @@ def static_deck(spec, corner, netlists, pdk_root, ac_files):
     return "\n".join(lines)
 
 
+def complement(pin):
+    return pin[:-2] if pin.endswith("_N") else pin + "_N"
+
+
 def static_circuit(spec, corner, netlists, pdk_root, ac_pin):
     """The cell at rest: its input and inout pins at their rest levels, ac_pin's source with
-    an AC magnitude of 1."""
+    an AC magnitude of 1 and, where ac_pin is one of a differential pair, its complement's in
+    antiphase, as the pair moves in use."""
     vdd = corner["vdd"]
     lines = [f"* char: {spec.name} pin {ac_pin} at {corner['name']}",
              *circuit(spec, corner, netlists, pdk_root)]
     for pin in spec.loaded:
-        ac = " ac 1" if pin == ac_pin else ""
+        ac = ""
+        if pin == ac_pin:
+            ac = " ac 1"
+        elif ac_pin and pin == complement(ac_pin):
+            ac = " ac 1 180"
         lines.append(f"v{pin.lower()} {pin} 0 dc {spec.rest_level(pin, vdd):.6g}{ac}")
     lines += [f"xdut {' '.join(spec.pins)} {spec.name}", ".end", ""]
     return lines if ac_pin is None else "\n".join(lines)

@@ -117,3 +117,26 @@ lvs and lef. The floorplan refuses load_l 3.72 with the default devices, tail_w 
 pair_w 1.5 at load_l 5.5, and load_l under 2.15 with 0.5 um devices
 (`tests/test_library.py::test_shortest_load_that_fits_the_floorplan`). Logic and the spec rows
 run on the fixed variants only (`plan:test:parametric` in signoff/pending).
+
+## Third review
+
+The specification's third change: every cell characterised as a block biases it, an ff corner,
+and Liberty axes that cover the cells' own slews. Each item, and the test or run that covers it.
+The review's own cases (T1 to T5) are in `doc/design_review.rst`.
+
+| item | covered by | status |
+|---|---|---|
+| the fixtures on the corners' `vtail` and `vbias`; no fixed 0.74 V | every logic cell's `bias = {VTAIL = "vtail", VBIAS = "vbias"}` in `signoff/evencurrent.toml`; `tests/test_char.py::test_bias_pins_take_each_corners_params`, `::test_open_bias_pin_gets_a_resistor_and_no_source`, `::test_levels_are_arithmetic_on_vdd_and_the_params`, `::test_bad_level_fails_naming_what_is_valid` | covered |
+| bench bias prints `vtail_error_mv`; row bias_vtail_match | `tests/test_bench_measures.py::test_bias_vtail_error_is_the_regulated_level_less_the_param` (a level 7 mV under and 3 mV over the param); -0.19, -0.40 and -0.25 mV at tt, ss and ff (`signoff sim signoff/evencurrent.toml bias`) | met |
+| row vtail_ripple | bench `swing`: 6.67, 6.40 and 7.08 mV | met |
+| three corners: liberty, arcs and logic at tt, ss and ff; `lib/evencurrent_ff.lib`; the table's ff rows | `signoff run signoff/evencurrent.toml` in `make test`; `[[rebuilt]]` of lib/ and tables/; `tests/test_char.py::test_corners_merged_in_either_order_give_the_same_files` | covered |
+| slew axes past every transition a library cell gives an input, uneven, a CMOS axis from 8 ps | `evencurrent/char/config.py`; the merge's own check, `tests/test_char.py::test_coverage_takes_the_slowest_cml_output_in_either_order`, `::test_coverage_holds_a_cmos_output_to_the_cmos_axis`, `::test_built_tables_stay_inside_their_axes`; `::test_the_axes_in_use_are_uneven_and_reach_the_slowest_line` | covered |
+| a point between grid points of every arc against ngspice within 5% | the characteriser's run at `config.between_point`; `tests/test_char.py::test_between_check_holds_tables_to_5_percent` (4.9% and 5.1% either way), `::test_between_check_takes_2_ps_for_short_delays`, `::test_between_check_without_its_run_fails`; 0.2 to 3.5% on the built cells (`doc/spec.md`) | covered |
+| the block's SDC at the axis end; OpenSTA on the routed block with its SPEF: no max-slew violation, no pin past an axis | `block/constraint.sdc`; `block/check_block.py timing` in `make block`; `tests/test_block.py::test_block_meets_slew_and_capacitance_limits`, `::test_block_is_timed_within_the_axes` at tt, ss and ff, with cases a picosecond and a tenth of a femtofarad past each end | covered; `miss:view:slew_range` removed |
+| ev_term's pins are inputs; the termination counted once | ev_term's pins A and A_N are inputs; ev_cml_drv_x1's fixture holds ev_term's resistance alone (`tests/test_block_line.py::test_fixture_resistance_is_ev_terms` at tt, ss and ff within 0.5%, refusing 1.1 times); ev_term's capacitance taken with its pins in antiphase (`tests/test_char.py::test_termination_capacitance_counts_its_pair_coupling_twice`); a pair's coupling capacitance grounded twice for STA (`tests/test_block.py::test_pair_coupling_goes_to_ground_twice_on_both_nets_in_either_order`) | covered |
+| OpenSTA's delay and slew of the terminated net against ngspice of the same extracted net within 5% | `tests/test_block_line.py::test_line_against_ngspice` and `::test_line_as_sta_models_against_ngspice` at tt and ss | see `signoff/pending` |
+| hand estimates that count the whole node | `tests/test_bench_second_look.py::test_step_driven_delay_is_0p69_rc` (41.9 against 42.5 ps), `tests/test_char_second_look.py::test_table_toggle_rate_is_one_rc_node`; the delay in the chain misses both 0.69 R C and R C (`miss:test:delay_0p69_rc`, `miss:test:delay_chain_rc`) | covered, with two listed misses |
+| the rppd probe row | `tests/test_rppd.py`: one segment's body capacitance by an AC run and by hand, 0.629 fF; every rppd body on VSS in the extracted netlists; the row `probe:pex:rppd_body_c` removed | covered |
+| density: a fill step that fits the row bands, the kit's density deck as an own check | `block/metal_fill.json`, `block/metal_fill.tcl`, `python -m evencurrent.check.density` (`make density`); `tests/test_block.py::test_density_of_the_final_block` and the report cases | metal rules met; AFil.g and GFil.g listed (`miss:block:density`) |
+| the plan's third review in `doc/design_review.rst` | section "Third review" there | covered |
+| figures re-measured with their runs | `doc/spec.md`, `tables/`, `lib/` | covered |

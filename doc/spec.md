@@ -225,9 +225,26 @@ What the flow leaves out, and why:
 - No dead-logic removal. The netlist's outputs of ev_bias_rep reach nothing but the power grid, so
   the flow would remove it and most of the chain. Every instance is marked don't-touch before
   floorplanning and released after it, so that the global connections reach every instance.
-- Max slew. The SDC sets the Liberty's largest slew, 0.1 ns; 22 pins of the routed block exceed it
-  (0.13 to 0.14 ns), because an x1 output's slew at its loads lies past the Liberty's slew axis
-  (`miss:view:slew_range`).
+- No signal-integrity analysis. The two nets of a CML pair always move in antiphase, so the
+  capacitance between them carries twice its charge. STA grounds a coupling capacitor once, so
+  the block's timing check reads the SPEF through `check_block.pair_spef`, which moves each
+  coupling capacitor between a net and its complement (NAME and NAME_n) to ground on both nets
+  at twice its value.
+
+The SDC limits every slew to the end of the Liberty's slew axes, 0.5 ns, gives data_in a 30 ps
+transition (what the kit's sg13g2_buf_1 gives on this net at tt, 26 to 33 ps) and data_out a
+4 fF load. `block/check_block.py timing`, the last step of `make block`, runs OpenSTA on the
+routed netlist with its SPEF and fails on a max-slew or max-capacitance violation and on any pin
+timed past either end of its tables' axes. At tt, ss and ff
+(`pytest -s tests/test_block.py -k within_the_axes`) there is no violation, and every pin lies
+inside its axes: the slews run from 30.4 ps (input_converter/A) to 156.3 ps (driver/A_N at ss),
+the loads from 3.2 fF (stage2/Y at ss) to 13.1 fF (driver's outputs at ff).
+
+OpenSTA's delays and slews of the terminated line (driver/A and A_N to output_converter/A and
+A_N) are compared with ngspice of the same extracted line, its wire from the SPEF, at tt and ss
+(`pytest -s tests/test_block_line.py`): 10 of 16 figures agree within 5%, and the line as
+OpenSTA models it agrees within 5% in 14 of 16. The rest are listed misses
+(`miss:test:line_sta`, `miss:test:line_table_slew`).
 
 `make block` fills every metal. ORFS's density_fill fills Metal1 to Metal5 in the core with the
 rules of `block/metal_fill.json`. A hook, `block/metal_fill.tcl`, fills each margin strip around
@@ -266,24 +283,29 @@ that `signoff extract` writes, with the cell's signoff fixture, levels and bias 
 | input capacitance | the charge the pin's source gives over an edge, over the pin's swing, at the first grid point |
 | leakage | the supply's power in each legal state; the cell's figure is their mean |
 | energy | the supply's energy over an edge, less the leakage of the state it ends in, less a full-rail C VDD^2 for each output that rises, shared equally by the outputs that switch |
-| cells with no logic | their supply's power at rest, and each input's capacitance from its admittance at 1 GHz; ev_term's pins rest at VDD |
+| cells with no logic | their supply's power at rest, and each input's capacitance from its admittance at 1 GHz, the complement of a pair driven in antiphase; ev_term's pins rest at VDD |
 
 The axes are uneven because the tables bend most at small slews. The points were chosen from a
 dense run of the logic cells over 17 slews and 10 loads, which the project does not keep; what
 holds them is the check between grid points above and signoff's arcs check, which compares the
 tables with ngspice at grid points and at the bends it finds. Each
 input's axis ends past every transition that a library output of its kind gives anywhere in its
-own tables: ev_cml_drv_x1 at a 0.5 ns input and 40 fF reaches 0.466 ns at ss, and a chain of
+own tables: ev_cml_drv_x1 at a 0.5 ns input and 40 fF reaches 0.465 ns at ss, and a chain of
 library cells therefore never leaves the axes. A CMOS input's axis starts under the 12 to 14 ps
 that the kit's inv_1 gives at ff. Each input pin carries `max_transition` at its axis' end, and
 each output `max_capacitance` at its load axis' end, so that a flow reports a net that leaves them.
 
 ev_cml_drv_x1 drives a net that ev_term terminates. An NLDM table cannot hold a resistive load,
-so its fixture holds the termination's resistance: two resistors from Y and Y_N to VDD, each
-ev_term's three 0.5 x 5.5 um rppd segments by the kit's sheet resistance, end resistance and
-temperature coefficients, with no capacitance. ev_term's pins A and A_N are inputs with their own
-capacitance (2.35 fF), so STA adds the termination's capacitance to the net once. As inout pins,
-OpenSTA took ev_term for a second driver of the net.
+so its fixture holds the termination's resistance: from Y and from Y_N to VDD, ev_term's three
+0.5 x 5.5 um rppd segments as the kit's model takes them (the body 0.512 um wide with the sheet
+resistance and its temperature coefficients, the six ends of 70 ohm with their own), with no
+capacitance. `tests/test_block_line.py::test_fixture_resistance_is_ev_terms` holds it to the
+extracted ev_term's resistance within 0.5% at every corner (8797, 9787 and 7915 ohm at tt, ss
+and ff; the fixture matches to 0.01%). ev_term's pins A and A_N are inputs with their own
+capacitance, so STA adds the termination's capacitance to the net once; it is taken with A and
+A_N in antiphase, as a differential net drives them, so the 1.02 fF between them counts twice:
+3.41 fF, against 2.35 fF with the other pin held. As inout pins, OpenSTA took ev_term for a
+second driver of the net.
 
 The energy is negative for a CML output. A flow's power report adds C VDD^2 / 2 to each net at each
 toggle, and this figure cancels it, so the report gives the tail currents' constant power at any
@@ -307,9 +329,9 @@ and ngspice at the check between grid points.
 | ev_cml2cmos_x1 | tt | A to Y 196.9/172.2 | A 1.55, A_N 4.43 | 77.5 | 0.2% |
 | ev_cml2cmos_x1 | ss | A to Y 244.0/226.3 | A 1.60, A_N 4.07 | 50.3 | 0.2% |
 | ev_cml2cmos_x1 | ff | A to Y 164.7/134.8 | A 1.53, A_N 4.69 | 111.1 | 0.3% |
-| ev_cml_drv_x1 | tt | A to Y 24.3/23.3, A_N to Y_N 26.5/25.1 | A 3.52, A_N 3.96 | 106.6 | 3.0% |
-| ev_cml_drv_x1 | ss | A to Y 26.4/26.7, A_N to Y_N 29.0/28.6 | A 3.32, A_N 3.72 | 74.7 | 3.5% |
-| ev_cml_drv_x1 | ff | A to Y 22.1/21.3, A_N to Y_N 24.2/22.9 | A 3.73, A_N 4.20 | 146.1 | 1.9% |
+| ev_cml_drv_x1 | tt | A to Y 24.2/23.2, A_N to Y_N 26.4/25.0 | A 3.51, A_N 3.95 | 106.6 | 2.9% |
+| ev_cml_drv_x1 | ss | A to Y 26.3/26.6, A_N to Y_N 28.8/28.5 | A 3.31, A_N 3.72 | 74.7 | 3.5% |
+| ev_cml_drv_x1 | ff | A to Y 22.1/21.2, A_N to Y_N 24.1/22.8 | A 3.72, A_N 4.20 | 146.1 | 1.8% |
 | ev_bias_rep | tt / ss / ff | | | 164.5 / 106.5 / 250.4 | |
 
 With VTAIL at ev_bias_rep's level an x1 cell draws 44.8 uA at tt, where the fixed 0.74 V source
