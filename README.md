@@ -18,7 +18,7 @@ yet, is in `signoff/pending`.
                     # (build/extracted/), the characterisation (build/views/lib/, the Verilog
                     # models' specify delays) and the template check
     make block      # the routed block (build/block/) by OpenROAD-flow-scripts in FLOW_HOME,
-                    # with metal fill
+                    # with metal fill, then OpenSTA on it within the Liberty's axes
     make density    # the kit's density deck on the routed block (build/density/); it exits 1
                     # while a density rule fails
     make test       # the build, the block, unit tests, `signoff run signoff/evencurrent.toml`,

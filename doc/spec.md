@@ -206,13 +206,13 @@ cell is placed. VTAIL and VBIAS are special nets of the power grid, as VDD and V
 stripes on every row's tracks and Metal4 straps join the rows, and every instance's VTAIL and
 VBIAS pins are connected to them.
 
-Run `make block` at commit 254353f (a machine with 8 cores; about 1 minute):
+Run `make block` at commit af70f96 (a machine with 8 cores; 84 s for the flow):
 
 | figure | value |
 |---|---|
 | die | 52.8 x 45.36 um; core 43.2 x 30.24 um, 4 rows of ev_site |
 | instances | 94: 9 of the netlist, 6 ev_tap, 79 ev_fill; no kit cell |
-| utilisation | 56% before fill (733 of 1306 um2) |
+| utilisation | 56% before fill cells (733 of 1306 um2) |
 | router | no violation; no antenna violation |
 | signoff `routed` | 10 of 10 items, DRC (with the kit's fill rules) and LVS clean (timing, antennas and density are not in that check) |
 
@@ -254,7 +254,7 @@ is in the ODB, so the final DEF and GDS hold the same shapes. Metal3's first sha
 fits between a row's bias tracks, and each metal's fill spacing is chosen so that it lands near
 50%. `make density` runs the kit's density deck on the final GDS and prints every rule with its
 measured density; it exits 1 while a rule fails. Run `make block` and `make density` at commit
-fe979fc (8 cores; the fill takes under 1 s and the check 6 s): Metal1 to Metal5 reach 48.95,
+af70f96 (8 cores; the fill takes under 1 s and the check 6 s): Metal1 to Metal5 reach 48.95,
 48.62, 46.78, 50.14 and 49.31%, and TopMetal1 and TopMetal2 43.84 and 42.80%, against 6.82,
 2.07, 3.58, 8.36, 0, 0 and 0% before the fill. AFil.g (Activ 2.74%, at least 35%) and GFil.g
 (GatPoly 2.88%, at least 15%) still fail, because metal fill cannot give front-end density; the
