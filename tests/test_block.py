@@ -243,7 +243,8 @@ def test_density_of_the_final_block(tmp_path):
 
 def judge_case(name):
     return run_module(["evencurrent.check.density", "--report",
-                       os.path.join(DENSITY_CASES, name + ".lyrdb")])
+                       os.path.join(DENSITY_CASES, name + ".lyrdb"), "--log",
+                       os.path.join(DENSITY_CASES, name + ".deck.txt")])
 
 
 def test_density_clean_report_passes():
@@ -271,9 +272,17 @@ def test_density_report_that_cant_be_read_fails(case, message):
     assert status == 2 and message in output
 
 
+def test_density_report_without_its_log_fails(tmp_path):
+    status, output = run_module(["evencurrent.check.density", "--report",
+                                 os.path.join(DENSITY_CASES, "clean.lyrdb"), "--log",
+                                 str(tmp_path / "none.log")])
+    print(output)
+    assert status == 2 and "no deck log at" in output
+
+
 def test_density_report_and_log_that_disagree_fail(tmp_path):
     shutil.copy(os.path.join(DENSITY_CASES, "clean.lyrdb"), tmp_path / "case.lyrdb")
-    shutil.copy(os.path.join(DENSITY_CASES, "violation.log"), tmp_path / "case.log")
+    shutil.copy(os.path.join(DENSITY_CASES, "violation.deck.txt"), tmp_path / "case.log")
     status, output = run_module(["evencurrent.check.density", "--report",
                                  str(tmp_path / "case.lyrdb")])
     print(output)

@@ -258,15 +258,16 @@ def main(argv=None):
                     "when a rule fails, 2 when the check can't run.")
     source = ap.add_mutually_exclusive_group(required=True)
     source.add_argument("gds", nargs="?", help="the layout to check")
-    source.add_argument("--report", help="judge the report of an earlier run instead; its "
-                                         "log is the file beside it with .log for .lyrdb")
+    source.add_argument("--report", help="judge the report of an earlier run instead")
+    ap.add_argument("--log", help="that run's log (default: the report's name with .log for "
+                                  ".lyrdb)")
     ap.add_argument("--out", default="build/density", help="folder of the deck's run")
     ap.add_argument("--threads", type=int, default=os.cpu_count() or 1)
     a = ap.parse_args(argv)
     try:
         if a.report:
             print(f"density: judging {a.report}")
-            result = judge(a.report, os.path.splitext(a.report)[0] + ".log")
+            result = judge(a.report, a.log or os.path.splitext(a.report)[0] + ".log")
         else:
             print(f"density: the kit's density deck on {a.gds}, into {a.out}")
             result = run(a.gds, a.out, a.threads)
