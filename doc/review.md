@@ -136,7 +136,7 @@ The review's own cases (T1 to T5) are in `doc/design_review.rst`.
 | ev_term's pins are inputs; the termination counted once | ev_term's pins A and A_N are inputs; ev_cml_drv_x1's fixture holds ev_term's resistance alone (`tests/test_block_line.py::test_fixture_resistance_is_ev_terms` at tt, ss and ff within 0.5%, refusing 1.1 times); ev_term's capacitance taken with its pins in antiphase (`tests/test_char.py::test_termination_capacitance_counts_its_pair_coupling_twice`); a pair's coupling capacitance grounded twice for STA (`tests/test_block.py::test_pair_coupling_goes_to_ground_twice_on_both_nets_in_either_order`) | covered |
 | OpenSTA's delay and slew of the terminated net against ngspice of the same extracted net within 5% | `tests/test_block_line.py::test_line_against_ngspice` and `::test_line_as_sta_models_against_ngspice` at tt and ss | see `signoff/pending` |
 | hand estimates that count the whole node | `tests/test_bench_second_look.py::test_step_driven_delay_is_0p69_rc` (41.9 against 42.5 ps), `tests/test_char_second_look.py::test_table_toggle_rate_is_one_rc_node`; the delay in the chain misses both 0.69 R C and R C (`miss:test:delay_0p69_rc`, `miss:test:delay_chain_rc`) | covered, with two listed misses |
-| the rppd probe row | `tests/test_rppd.py`: one segment's body capacitance by an AC run and by hand, 0.629 fF; every rppd body on VSS in the extracted netlists; the row `probe:pex:rppd_body_c` removed | covered |
+| the rppd probe row | `tests/test_rppd.py`: one segment's body capacitance by an AC run and from the model's constants, 0.629 fF; every rppd body on VSS in the extracted netlists; the row `probe:pex:rppd_body_c` removed | covered |
 | density: a fill step that fits the row bands, the kit's density deck as an own check | `block/metal_fill.json`, `block/metal_fill.tcl`, `python -m evencurrent.check.density` (`make density`); `tests/test_block.py::test_density_of_the_final_block` and the report cases | metal rules met; AFil.g and GFil.g listed (`miss:block:density`) |
 | the plan's third review in `doc/design_review.rst` | section "Third review" there | covered |
 | figures re-measured with their runs | `doc/spec.md`, `tables/`, `lib/` | covered |
