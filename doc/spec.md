@@ -106,7 +106,7 @@ Driven by an ideal 1 ps step of the chain's swing, the stage's delay is 41.9 ps,
 slowly and the pair is still steering after the input's crossing. That is 0.78 R C, less than
 the R C that a chain of linear poles adds at each stage. The table and both delays are printed by
 `pytest -s tests/test_bench_second_look.py -k "step_driven or 0p69_rc or chain_rc"` (commit
-2ec625d and the tests that follow it). Meeting 35 ps needs R C about 27% smaller. The next
+1dd8ae8). Meeting 35 ps needs R C about 27% smaller. The next
 stage's input is the largest part, and Y_N carries 1.0 fF more than Y, 0.6 fF of it wiring and
 0.4 fF in the next stage's A_N input.
 
@@ -313,7 +313,7 @@ activity. OpenSTA's `report_power` of four ev_cml_inv_x1 in a chain gives 278.0 
 activity of 0.1 and 277.0 uW at 1.0, against four tail currents times VDD
 (`pytest -s tests/test_char_second_look.py -k report_power`).
 
-Figures at commit 2ec625d (`make`, then read from build/char/CELL/CORNER/piece.json): delay at
+Figures at commit af70f96 (`make`, then read from build/char/CELL/CORNER/piece.json): delay at
 the specify point (30 ps and 3 fF for a CML input, 45 ps and 3 fF for a CMOS one), rising and
 falling output, ps; input capacitance, fF; leakage, uW; the largest difference between the tables
 and ngspice at the check between grid points.
@@ -360,7 +360,7 @@ table's `kpex` rows beside the `magic` ones; it never touches the Liberty or the
 which always come from signoff's netlist. kpex writes no `pre_layout`, so the characteriser sets
 `pre_layout=0` on every MOS device, orders the ports by the schematic's names, and merges kpex's
 substrate net `sub!` into VSS, as the schematic and Magic have it. `make` runs it for
-ev_cml_inv_x1 at tt. There, at commit 2ec625d (`make`, then `tables/measured.md`), kpex gives a
+ev_cml_inv_x1 at tt. There, at commit af70f96 (`make`, then `tables/measured.md`), kpex gives a
 14% shorter delay at fan-out one (30.2 ps against 35.3 ps), an 18% higher toggle rate (3.36
 against 2.84 GHz) and a 4% shorter delay at 10 fF (78.1 against 81.5 ps), where the external load
 dominates. kpex finds 6.08 fF of capacitance in the whole cell against Magic's 11.61 fF, 0.99 fF
