@@ -82,35 +82,56 @@ Third review: the bias levels, the ff corner and the model rules
 ================================================================
 
 A third reading of the plan, against the figures measured on the first cells. Each case below
-is the review's own finding with the figure it reported; the last column names the test or run
-of this project that covers it, or the ``signoff/pending`` row that holds it while its part is
-not built. Figures in the second column were reported by the review and are not rerun here
-unless the last column says so.
+is the review's own finding with the figure it reported, then the test or run of this project
+that covers it, or the ``signoff/pending`` row that holds it while its part is not built.
+Figures in a finding were reported by the review and are not rerun here unless the cover says
+so.
 
-====  ======================================================================  ============================================================================
-case  finding                                                                 covered by
-====  ======================================================================  ============================================================================
-T1    The demonstrator's netlist in OpenSTA books switching power on VTAIL    not built: ``plan:study:demonstrator_bias_activity``. The bias nets must
-      and VBIAS, because ev_bias_rep's outputs have no function and take the  carry zero activity, and the CML section's report must equal its cells'
-      inputs' activity: 4.0 to 39.9 uW from activity 0.1 to 1.0, +6.7% on    leakage, ev_bias_rep's 164.5 uW at tt included.
-      the CML section. "Tail currents times VDD" also left out
-      ev_bias_rep's own power.
-T2    Eight converters switching in phase ripple VTAIL by 16 mV, about 4%     Row ``vtail_ripple`` (at most 10 mV) on bench ``swing``, two converters:
-      on every tail; bench swing's two converters give 6.4 to 7.1 mV.         6.67, 6.40 and 7.08 mV at tt, ss and ff (commit 2ec625d, ``signoff sim
-                                                                              signoff/evencurrent.toml swing``). The number of converters that one
-                                                                              ev_bias_rep serves is not stated yet: ``plan:bench:kick``.
-T3    ev_cml_drv_x1 is characterised with ev_term in its fixture, so its      ev_term's pins are inputs with their capacitance; ev_cml_drv_x1's fixture
-      tables hold the termination's capacitance, and STA adds ev_term's       holds only ev_term's resistance, as two resistors with the kit's rppd
-      2.35 fF again: a 1.64 fF net read as 3.99 fF, 24% more delay. As        sheet resistance, end resistance and temperature coefficients, so STA adds
-      inout pins, ev_term was taken for a second driver.                      the termination's capacitance once. The terminated net in OpenSTA against
-                                                                              ngspice, and the fixture's resistance against the extracted ev_term:
-                                                                              ``tests/test_term_net.py``.
-T4    The table states ev_cml2cmos_x1's toggle rate at ss (2.83 GHz) by its   not built: ``plan:char:cmos_toggle_duty``.
-      swing alone, while its duty cycle at 2 GHz is 36.8%.
-T5    Slew axes that reach past the cells' own transitions with four even     Uneven axes by the kind of input (``evencurrent/char/config.py``), an own
-      points are coarser than the 3x3 grid that missed by 9 to 11% between    check at one point between grid points of every arc within 5% or 2 ps
-      points; a third corner scales logic, arcs and benches by 1.5.           (``tests/test_char.py::test_between_check_holds_tables_to_5_percent``), a
-                                                                              check that every transition a library output gives lies inside the axes it
-                                                                              drives (``::test_coverage_takes_the_slowest_cml_output_in_either_order``);
-                                                                              CI's time with three corners in ``doc/ci.md``.
-====  ======================================================================  ============================================================================
+T1: switching power booked on the bias nets
+    Finding: the demonstrator's netlist in OpenSTA books switching power on VTAIL and VBIAS,
+    because ev_bias_rep's outputs have no function and take the inputs' activity: 4.0 to
+    39.9 uW from activity 0.1 to 1.0, +6.7% on the CML section. "Tail currents times VDD"
+    also left out ev_bias_rep's own power.
+
+    Cover: not built (``plan:study:demonstrator_bias_activity``). The bias nets must carry
+    zero activity, and the CML section's report must equal its cells' leakage, ev_bias_rep's
+    164.5 uW at tt included.
+
+T2: converters switching in phase ripple VTAIL
+    Finding: eight converters switching in phase ripple VTAIL by 16 mV, about 4% on every tail;
+    bench swing's two converters give 6.4 to 7.1 mV.
+
+    Cover: row ``vtail_ripple`` (at most 10 mV) on bench ``swing``, two converters: 6.67, 6.40
+    and 7.08 mV at tt, ss and ff (commit 2ec625d, ``signoff sim signoff/evencurrent.toml
+    swing``). The number of converters that one ev_bias_rep serves is not stated yet
+    (``plan:bench:kick``).
+
+T3: the termination counted twice
+    Finding: ev_cml_drv_x1 is characterised with ev_term in its fixture, so its tables hold the
+    termination's capacitance, and STA adds ev_term's 2.35 fF again: a 1.64 fF net read as
+    3.99 fF, 24% more delay. As inout pins, ev_term was taken for a second driver.
+
+    Cover: ev_term's pins are inputs with their capacitance, taken with the pair in antiphase;
+    ev_cml_drv_x1's fixture holds only ev_term's resistance, as the kit's rppd model takes it,
+    so STA adds the termination's capacitance once; a pair's coupling is grounded twice for STA.
+    The terminated net in OpenSTA against ngspice, and the fixture's resistance against the
+    extracted ev_term: ``tests/test_block_line.py``. 10 of 16 figures agree within 5%; the rest
+    are listed (``miss:test:line_sta``, ``miss:test:line_table_slew``).
+
+T4: a CMOS output's toggle rate by its swing alone
+    Finding: the table states ev_cml2cmos_x1's toggle rate at ss (2.83 GHz) by its swing alone,
+    while its duty cycle at 2 GHz is 36.8%.
+
+    Cover: not built (``plan:char:cmos_toggle_duty``).
+
+T5: the axes' spacing and CI time with a third corner
+    Finding: slew axes that reach past the cells' own transitions with four even points are
+    coarser than the 3x3 grid that missed by 9 to 11% between points; a third corner scales
+    logic, arcs and benches by 1.5.
+
+    Cover: uneven axes by the kind of input (``evencurrent/char/config.py``); the
+    characteriser's own check at one point between grid points of every arc within 5% or 2 ps
+    (``tests/test_char.py::test_between_check_holds_tables_to_5_percent``); a check that every
+    transition a library output gives lies inside the axes it drives
+    (``::test_coverage_takes_the_slowest_cml_output_in_either_order``); CI's time with three
+    corners in ``doc/ci.md`` (14 min 18 s on 2 cores).

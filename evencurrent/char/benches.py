@@ -69,9 +69,8 @@ def deck(spec, corner, netlists, pdk_root, slews, loads, caps_file, table_lines=
     """One ngspice session for one cell at one corner: for each slew and load a transient
     with the driver rising at T1 and falling at T2 (its complement opposite), every output
     loaded, and one more at the check point between grid points; then, in caps_file's
-    circuit, the bias pins' capacitance. Each point prints a
-    marker line and its raw measures; measure.py turns them into tables. Slews are in ns,
-    loads in pF."""
+    circuit, the bias pins' capacitance. Each point prints a marker line and its raw
+    measures; measure.py turns them into tables. Slews are in ns, loads in pF."""
     vdd = corner["vdd"]
     d = spec.driver()
     lines = [f"* char: {spec.name} at {corner['name']}", *circuit(spec, corner, netlists, pdk_root),
