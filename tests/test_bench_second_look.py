@@ -8,6 +8,7 @@ import subprocess
 import pytest
 
 from conftest import ROOT, ngspice
+from evencurrent.char import measure
 
 TT = "\n".join([".lib cornerMOSlv.lib mos_tt", ".lib cornerRES.lib res_typ", ".temp 25",
                 ".param vdd=1.2", ""])
@@ -527,20 +528,6 @@ def test_terminated_driver_swings_as_an_x1_net(swing, term_swing):
     assert fig["swing_min_v"][0] == pytest.approx(swing[0]["swing_min_v"][0], rel=0.10), out
 
 
-def interpolate(table, slews, loads, s, c):
-    """Bilinear interpolation in a [slew][load] table, inside its axes."""
-    assert slews[0] <= s <= slews[-1] and loads[0] <= c <= loads[-1], (s, c)
-
-    def at(axis, v):
-        k = max(i for i in range(len(axis) - 1) if axis[i] <= v)
-        return k, (v - axis[k]) / (axis[k + 1] - axis[k])
-
-    i, u = at(slews, s)
-    j, w = at(loads, c)
-    return ((1 - u) * (1 - w) * table[i][j] + u * (1 - w) * table[i + 1][j]
-            + (1 - u) * w * table[i][j + 1] + u * w * table[i + 1][j + 1])
-
-
 def test_liberty_delay_is_the_swing_benchs_stage_delay(extracted_delay):
     """Second simulation: the Liberty's delay of ev_cml_inv_x1 at tt, at the load of the next
     stage's input (its pin capacitance) and at the slew that the same stage hands on (the
@@ -559,9 +546,10 @@ def test_liberty_delay_is_the_swing_benchs_stage_delay(extracted_delay):
         for edge in ("rise", "fall"):
             s = slews[1]
             for _ in range(20):
-                s = min(max(interpolate(a[f"{edge}_transition"], slews, loads, s, c), slews[0]),
+                s = min(max(measure.interpolate(a[f"{edge}_transition"], slews, loads, s, c),
+                            slews[0]),
                         slews[-1])
-            delays.append(interpolate(a[f"cell_{edge}"], slews, loads, s, c) * 1e3)
+            delays.append(measure.interpolate(a[f"cell_{edge}"], slews, loads, s, c) * 1e3)
     lib = sum(delays) / len(delays)
     print(f"\nLiberty delay at the chain's load and slew {lib:.1f} ps, bench swing "
           f"{fig['delay_ps'][0]:.1f} ps")

@@ -186,7 +186,7 @@ class StaticSpec:
 
     # Signal pins rest at VDD, where ev_term's resistors carry no current: in use their
     # current is the driver's tail current, which the driver's own leakage already counts
-    # (ev_cml_drv_x1's fixture holds an ev_term).
+    # (ev_cml_drv_x1's fixture holds ev_term's resistance).
     SIGNAL_LEVEL = "vdd"
 
     def __init__(self, name, mod):

@@ -50,13 +50,13 @@ def pieces(root, corner, cells):
     return out
 
 
-def check_coverage(specs, pieces, corner):
+def check_coverage(specs, by_cell, corner):
     """Fail unless every transition that a library output gives anywhere in its tables lies
     inside the slew axis of each input of its kind (CML or CMOS), so that a chain of library
     cells is never timed past an axis."""
     largest = {}
     for name in sorted(specs):
-        for a in pieces[name]["arcs"]:
+        for a in by_cell[name]["arcs"]:
             kind = specs[name].output_kind(a["output"])
             v = max(max(row) for k in ("rise_transition", "fall_transition") for row in a[k])
             if v > largest.get(kind, (0.0,))[0]:
@@ -66,7 +66,7 @@ def check_coverage(specs, pieces, corner):
         if kind not in largest:
             continue
         v, cell, out = largest[kind]
-        end = pieces[name]["slews"][-1]
+        end = by_cell[name]["slews"][-1]
         if v >= end:
             raise EvError(f"at {corner}, {cell}'s output {out} reaches a transition of "
                           f"{v * 1e3:.1f} ps, past the {end * 1e3:g} ps end of {name}'s "

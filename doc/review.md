@@ -81,7 +81,7 @@ What the characteriser had to show, and the test or run that shows it.
 | lib/ committed and compared | `[[rebuilt]]` of lib/*.lib | covered |
 | energy by the Liberty convention; report_power at two activities | `tests/test_char_second_look.py::test_report_power_of_a_cml_chain_is_its_tail_currents` (totals 0.4% apart, within 0.2% of four tail currents times VDD from a second simulation) | covered |
 | one CML and one CMOS energy entry against a hand calculation within 30% | `::test_cml_output_energy_is_half_a_full_rail_cv2` (-7.32 and -7.01 fJ against -7.20 fJ), `::test_cmos_output_energy_grows_by_cv2_with_its_load` (56.4 fJ against 56.2 fJ) | covered |
-| one delay against the swing bench's | `tests/test_bench_second_look.py::test_liberty_delay_is_the_swing_benchs_stage_delay` (47.5 ps against 48.0 ps) | covered |
+| one delay against the swing bench's | `tests/test_bench_second_look.py::test_liberty_delay_is_the_swing_benchs_stage_delay` (46.1 ps against 48.0 ps, Liberty of commit af70f96) | covered |
 | parsers, grid, garbled and truncated logs, missing netlist, bad cell or corner, leakage states in both orders | `tests/test_char.py` | covered |
 | the fixtures' bias from the locked corners' `vtail` and `vbias` | `tests/test_char.py::test_bias_pins_take_each_corners_params` | covered |
 
