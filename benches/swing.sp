@@ -16,6 +16,9 @@ x4 y3 y3n y4 y4n vtail vbias vdd vss ev_cml_inv_x1
 x5 y4 y4n y5 y5n vtail vbias vdd vss ev_cml_inv_x1
 xout y5 y5n out vtail vbias vdd vss ev_cml2cmos_x1
 
+* the corner's CML input swing, for the control block
+vswing swing_level 0 {swing}
+
 * differential input and output of stage 3
 bdin din 0 v=v(y2)-v(y2n)
 bdout dout 0 v=v(y3)-v(y3n)
@@ -32,6 +35,12 @@ meas tran y3_hi2 avg v(y3) from=8.0n to=8.1n
 meas tran yn_lo avg v(y3n) from=6.0n to=6.1n
 meas tran yn_hi avg v(y3n) from=7.0n to=7.1n
 meas tran yn_lo2 avg v(y3n) from=8.0n to=8.1n
+meas tran a_lo avg v(a) from=6.0n to=6.1n
+meas tran a_hi avg v(a) from=7.0n to=7.1n
+meas tran a_lo2 avg v(a) from=8.0n to=8.1n
+meas tran an_hi avg v(an) from=6.0n to=6.1n
+meas tran an_lo avg v(an) from=7.0n to=7.1n
+meas tran an_hi2 avg v(an) from=8.0n to=8.1n
 
 * single-ended swings, each edge
 let s_y_fall = y3_hi - y3_lo
@@ -43,6 +52,16 @@ let s_yn_fall = yn_hi - yn_lo2
 let swing_min_v = min(min(s_y_rise, s_y_fall), min(s_yn_fall, s_yn_rise))
 let swing_max_v = max(max(s_y_rise, s_y_fall), max(s_yn_fall, s_yn_rise))
 print swing_min_v swing_max_v
+
+* stage 3's mean swing, less the corner's swing
+let swing_v = (s_y_rise + s_y_fall + s_yn_rise + s_yn_fall) / 4
+let swing_error_mv = 1000 * (swing_v - v(swing_level)[0])
+print swing_v swing_error_mv
+
+* the converter's mean swing, less the corner's swing
+let cmos2cml_swing_v = ((a_hi - a_lo) + (a_hi - a_lo2) + (an_hi - an_lo) + (an_hi2 - an_lo)) / 4
+let cmos2cml_swing_error_mv = 1000 * (cmos2cml_swing_v - v(swing_level)[0])
+print cmos2cml_swing_v cmos2cml_swing_error_mv
 
 * delay of stage 3, mean of both edges
 * a rises at 6.1 ns (din rises, dout falls) and falls at 7.1 ns

@@ -13,6 +13,9 @@ x1 a an y1 y1n vtail vbias vdd vss ev_cml_inv_x1
 x2 y1 y1n y2 y2n vtail vbias vdd vss ev_cml_drv_x1
 xt y2 y2n vtail vbias vdd vss ev_term
 x3 y2 y2n y3 vtail vbias vdd vss ev_cml2cmos_x1
+
+* the corner's CML input swing, for the control block
+vswing swing_level 0 {swing}
 .tran 1p 8.1n
 .control
 run
@@ -31,5 +34,10 @@ meas tran yn_hi2 avg v(y2n) from=8.0n to=8.1n
 let swing_min_v = min(min(y_hi - y_lo, y_hi - y_lo2), min(yn_hi - yn_lo, yn_hi2 - yn_lo))
 let swing_max_v = max(max(y_hi - y_lo, y_hi - y_lo2), max(yn_hi - yn_lo, yn_hi2 - yn_lo))
 print swing_min_v swing_max_v
+
+* the mean swing, less the corner's swing
+let swing_v = ((y_hi - y_lo) + (y_hi - y_lo2) + (yn_hi - yn_lo) + (yn_hi2 - yn_lo)) / 4
+let swing_error_mv = 1000 * (swing_v - v(swing_level)[0])
+print swing_v swing_error_mv
 .endc
 .end

@@ -35,8 +35,11 @@ def verilog_text(c, root):
     root/build/char where it has one."""
     from .char import merge
     piece = merge.read_piece(root, c.name, "tt")
-    delays = merge.specify(piece) if piece and not piece.get("static") else None
-    return verilog.module(c, VIEWS_COMMAND, specify=delays)
+    if not piece or piece.get("static"):
+        return verilog.module(c, VIEWS_COMMAND)
+    slew, load = merge.specify_point(piece)
+    return verilog.module(c, VIEWS_COMMAND, specify=merge.specify(piece),
+                          at=(piece["corner"], slew, load))
 
 
 def build_views(out):

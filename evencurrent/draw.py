@@ -58,6 +58,15 @@ def m2_pin(cell, name, k, y0, y1):
     return x
 
 
+def m2_piece(cell, name, k, y0, y1):
+    """The Metal2 of a pin on track k, from y0 to y1, without the pin: name is unused, so
+    that it stands in for m2_pin."""
+    x = template.m2_track_x(k)
+    h = template.M2_PIN_WIDTH / 2
+    rect(cell, "Metal2", x - h, y0, x + h, y1)
+    return x
+
+
 VIA1_PAD_HALF_H = R["Via1.size"] / 2 + R["via.endcap"]     # a via's pads reach this far up and down
 
 

@@ -44,11 +44,25 @@ def failed_measures(out):
 
 # ---- swing: stage 3 of the chain
 
-def swing_deck(y3, y3n, y2, y2n, vtail="0.7"):
+def converter_outputs(swing=None):
+    """The converter's outputs a and an: a follows a_cmos, low until T0, high for 1 ns, low
+    again; swing: {edge: V} of a_rise, a_fall, an_fall, an_rise (0.4 V each by default)."""
+    swing = swing or {}
+    e = [T0 + 60e-12, T0 + 1e-9 + 60e-12]
+    high = 1.2
+    a = steps([high - swing.get("a_rise", 0.4), high, high - swing.get("a_fall", 0.4)], e)
+    low = 1.2 - max(SWINGS)
+    an = steps([low + swing.get("an_fall", 0.4), low, low + swing.get("an_rise", 0.4)], e)
+    return a, an
+
+
+def swing_deck(y3, y3n, y2, y2n, vtail="0.7", converter=None, swing_param=0.4):
+    a, an = converter or converter_outputs()
     return "\n".join([
         "* ideal waveforms for the swing bench's measurements",
         f"vy2 y2 0 {y2}", f"vy2n y2n 0 {y2n}", f"vy3 y3 0 {y3}", f"vy3n y3n 0 {y3n}",
-        f"vvtail vtail 0 {vtail}",
+        f"va a 0 {a}", f"van an 0 {an}", f"vvtail vtail 0 {vtail}",
+        f"vswing swing_level 0 {swing_param}",
         "bdin din 0 v=v(y2)-v(y2n)", "bdout dout 0 v=v(y3)-v(y3n)",
         ".tran 1p 8.1n", control_block("swing.sp"), ".end", ""])
 
@@ -70,6 +84,54 @@ def test_swing_takes_the_least_and_the_greatest_of_four_edges(tmp_path, swing):
     fig, out = ngspice(swing_deck(y3, y3n, *inputs()), str(tmp_path))
     assert fig["swing_min_v"][0] == pytest.approx(min(SWINGS), abs=1e-3), out
     assert fig["swing_max_v"][0] == pytest.approx(max(SWINGS), abs=1e-3), out
+
+
+def stage3(swing):
+    """y3 and y3n with the given swing of each edge (y_fall, y_rise, yn_rise, yn_fall)."""
+    e = [T0 + 130e-12, T0 + 1e-9 + 130e-12]
+    low, high = 1.2 - max(SWINGS), 1.2
+    y3 = steps([low + swing["y_fall"], low, low + swing["y_rise"]], e)
+    y3n = steps([high - swing["yn_rise"], high, high - swing["yn_fall"]], e)
+    return y3, y3n
+
+
+# unequal edges whose mean is 0.39 V; the param sits 5.1 mV either side of it
+EDGES = dict(zip(("y_fall", "y_rise", "yn_rise", "yn_fall"), SWINGS))
+
+
+@pytest.mark.parametrize("param,error_mv", [(0.3849, 5.1), (0.3951, -5.1)])
+def test_swing_error_is_stage_3s_mean_swing_less_the_param(tmp_path, param, error_mv):
+    fig, out = ngspice(swing_deck(*stage3(EDGES), *inputs(), swing_param=param), str(tmp_path))
+    assert fig["swing_v"][0] * 1e3 == pytest.approx(390.0, abs=0.05), out
+    assert fig["swing_error_mv"][0] == pytest.approx(error_mv, abs=0.05), out
+    # the converter's outputs swing 0.4 V on every edge here
+    assert fig["cmos2cml_swing_error_mv"][0] == pytest.approx(400.0 - param * 1e3, abs=0.05), out
+
+
+@pytest.mark.parametrize("converter", [dict(zip(("a_rise", "a_fall", "an_fall", "an_rise"),
+                                                SWINGS)),
+                                       dict(zip(("an_rise", "an_fall", "a_fall", "a_rise"),
+                                                SWINGS))])
+def test_converter_swing_error_is_its_own_outputs_mean_swing(tmp_path, converter):
+    """The converter's figure reads a and an, each edge on its own, and not stage 3: stage 3
+    swings 0.4 V, the converter's edges 0.36 to 0.42 V (mean 0.39 V) in either order."""
+    even = dict.fromkeys(EDGES, 0.4)
+    fig, out = ngspice(swing_deck(*stage3(even), *inputs(),
+                                  converter=converter_outputs(converter), swing_param=0.3849),
+                       str(tmp_path))
+    assert fig["cmos2cml_swing_v"][0] * 1e3 == pytest.approx(390.0, abs=0.05), out
+    assert fig["cmos2cml_swing_error_mv"][0] == pytest.approx(5.1, abs=0.05), out
+    assert fig["swing_error_mv"][0] == pytest.approx(15.1, abs=0.05), out
+
+
+def test_swing_error_without_the_converters_output_fails(tmp_path):
+    """A deck without the converter's output a: its measures fail and no converter figure
+    prints."""
+    deck = swing_deck(*stage3(EDGES), *inputs()).replace("va a 0 ", "va a_unused 0 ")
+    fig, out = ngspice(deck, str(tmp_path))
+    assert {"a_lo", "a_hi", "a_lo2"} <= set(failed_measures(out)), out
+    assert "cmos2cml_swing_error_mv" not in fig, out
+    assert fig["swing_error_mv"][0] == pytest.approx(-10.0, abs=0.05), out
 
 
 def test_delay_is_the_mean_of_both_edges(tmp_path):
@@ -144,10 +206,10 @@ def test_term_prints_each_side(tmp_path, r_a, r_an):
 
 # ---- term_swing: the same swing measurement on stage 2
 
-def term_swing_deck(y2, y2n):
+def term_swing_deck(y2, y2n, swing_param=0.4):
     return "\n".join(["* ideal waveforms for term_swing's measurement", f"vy2 y2 0 {y2}",
-                      f"vy2n y2n 0 {y2n}", ".tran 1p 8.1n", control_block("term_swing.sp"),
-                      ".end", ""])
+                      f"vy2n y2n 0 {y2n}", f"vswing swing_level 0 {swing_param}",
+                      ".tran 1p 8.1n", control_block("term_swing.sp"), ".end", ""])
 
 
 @pytest.mark.parametrize("swing", rotations(["y_rise", "y_fall", "yn_fall", "yn_rise"]))
@@ -158,9 +220,12 @@ def test_term_swing_takes_the_least_and_the_greatest_of_four_edges(tmp_path, swi
     low, high = 1.2 - max(SWINGS), 1.2
     y2 = steps([high - swing["y_rise"], high, high - swing["y_fall"]], e)
     y2n = steps([low + swing["yn_fall"], low, low + swing["yn_rise"]], e)
-    fig, out = ngspice(term_swing_deck(y2, y2n), str(tmp_path))
+    fig, out = ngspice(term_swing_deck(y2, y2n, swing_param=0.3951), str(tmp_path))
     assert fig["swing_min_v"][0] == pytest.approx(min(SWINGS), abs=1e-3), out
     assert fig["swing_max_v"][0] == pytest.approx(max(SWINGS), abs=1e-3), out
+    # the mean of four unequal edges, less the param: just past -5 mV
+    assert fig["swing_v"][0] * 1e3 == pytest.approx(390.0, abs=0.05), out
+    assert fig["swing_error_mv"][0] == pytest.approx(-5.1, abs=0.05), out
 
 
 # ---- bias: a linear model of the replica loop in place of ev_bias_rep

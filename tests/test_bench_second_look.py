@@ -8,10 +8,12 @@ import subprocess
 import pytest
 
 from conftest import ROOT, ngspice
-from evencurrent.char import measure
+from evencurrent.char import config, measure
 
+# the benches read the corner's CML input swing as a param
 TT = "\n".join([".lib cornerMOSlv.lib mos_tt", ".lib cornerRES.lib res_typ", ".temp 25",
-                ".param vdd=1.2", ""])
+                ".param vdd=1.2", f".param swing={config.corners(ROOT)['tt']['params']['swing']}",
+                ""])
 CELLS = ("ev_bias_rep", "ev_cml_inv_x1", "ev_cmos2cml_x1", "ev_cml2cmos_x1", "ev_cml_drv_x1",
          "ev_term")
 
@@ -406,10 +408,9 @@ def refuse(d, hand, swapped):
 
 
 @pytest.fixture(scope="module")
-def extracted_delay(extracted, extracted_x1, tmp_path_factory):
-    """Stage 3's delay in bench swing on the extracted netlists at tt, the load resistance R
-    (ohm, the extracted segments by the rppd model's hand constants), C the whole node (fF,
-    the mean of Y and Y_N) and the swing (V)."""
+def extracted_node(extracted, extracted_x1, tmp_path_factory):
+    """Bench swing on the extracted netlists at tt: its figures, the parts of stage 3's Y and
+    Y_N nodes (fF, node_parts) and the swing (V)."""
     folder = tmp_path_factory.mktemp("delay")
     cells = "".join(extracted.values())
     fig, out = ngspice(deck(None, "swing.sp", cells=cells), str(folder / "bench"))
@@ -419,10 +420,25 @@ def extracted_delay(extracted, extracted_x1, tmp_path_factory):
         pytest.fail(f"stage 3's delay {d:.1f} ps lies outside 30 to 70 ps:\n{out}")
     swing = (s_min + s_max) / 2
 
-    # count the whole node; stage 2 swings stage 3's inputs as far as stage 3 swings
-    r = sum(r_segment(w, l) for w, l in rppd_path(extracted_x1, "VDD", "Y"))
+    # stage 2 swings stage 3's inputs as far as stage 3 swings
     parts = node_parts(extracted_x1, bench_prelude(cells), TT, 1.2, swing, swing,
                        str(folder / "node"))
+    return fig, parts, swing
+
+
+def load_r(netlist, out):
+    """The load resistance from VDD to out (ohm): the extracted segments by the rppd model's
+    hand constants."""
+    return sum(r_segment(w, l) for w, l in rppd_path(netlist, "VDD", out))
+
+
+@pytest.fixture(scope="module")
+def extracted_delay(extracted_node, extracted_x1):
+    """Stage 3's delay in bench swing on the extracted netlists at tt, the load resistance R
+    (ohm, Y's), C the whole node (fF, the mean of Y and Y_N) and the swing (V)."""
+    fig, parts, swing = extracted_node
+    d = fig["delay_ps"][0]
+    r = load_r(extracted_x1, "Y")
     c = sum(sum(p.values()) for p in parts.values()) / 2
     print(f"\nextracted x1, tt: delay {d:.1f} ps, swing {swing:.4f} V, R {r:.0f} ohm, "
           f"C {c:.2f} fF (mean of Y and Y_N), R C {r * c * 1e-3:.1f} ps, "
@@ -430,20 +446,24 @@ def extracted_delay(extracted, extracted_x1, tmp_path_factory):
     return fig, r, c, swing
 
 
-def step_delay(cells, swing, folder):
+def step_stage(cells, swing):
     """Stage 3 of bench swing driven by ideal 1 ps steps between VDD - swing and VDD in place
-    of stage 2, loaded as in the bench (stages 4 and 5 and the converter back to CMOS): its
-    delay, the mean of both edges, and the figure of the swapped edges, ps."""
-    lines = ["* step-driven stage", TT, cells, f".param sw={swing}", "vdd vdd 0 {vdd}",
-             "vss vss 0 0", "xbias vtail vbias vdd vss ev_bias_rep",
-             "va a 0 pulse({vdd-sw} {vdd} 1n 1p 1p 999p 2n)",
-             "van an 0 pulse({vdd} {vdd-sw} 1n 1p 1p 999p 2n)",
-             "x3 a an y3 y3n vtail vbias vdd vss ev_cml_inv_x1",
-             "x4 y3 y3n y4 y4n vtail vbias vdd vss ev_cml_inv_x1",
-             "x5 y4 y4n y5 y5n vtail vbias vdd vss ev_cml_inv_x1",
-             "xout y5 y5n out vtail vbias vdd vss ev_cml2cmos_x1",
-             "bdout dout 0 v=v(y3)-v(y3n)", ".tran 1p 3n", ".control", "run",
-             "* a's steps cross their middle at 1.0005 and 2.0005 ns",
+    of stage 2, loaded as in the bench (stages 4 and 5 and the converter back to CMOS); a's
+    steps cross their middle at 1.0005 and 2.0005 ns."""
+    return ["* step-driven stage", TT, cells, f".param sw={swing}", "vdd vdd 0 {vdd}",
+            "vss vss 0 0", "xbias vtail vbias vdd vss ev_bias_rep",
+            "va a 0 pulse({vdd-sw} {vdd} 1n 1p 1p 999p 2n)",
+            "van an 0 pulse({vdd} {vdd-sw} 1n 1p 1p 999p 2n)",
+            "x3 a an y3 y3n vtail vbias vdd vss ev_cml_inv_x1",
+            "x4 y3 y3n y4 y4n vtail vbias vdd vss ev_cml_inv_x1",
+            "x5 y4 y4n y5 y5n vtail vbias vdd vss ev_cml_inv_x1",
+            "xout y5 y5n out vtail vbias vdd vss ev_cml2cmos_x1", ".tran 1p 3n"]
+
+
+def step_delay(cells, swing, folder):
+    """Stage 3 driven by steps (step_stage): its delay, the mean of both edges, and the
+    figure of the swapped edges, ps."""
+    lines = [*step_stage(cells, swing), "bdout dout 0 v=v(y3)-v(y3n)", ".control", "run",
              "meas tran t_out_f when v(dout)=0 fall=1 from=1n",
              "meas tran t_out_r when v(dout)=0 rise=1 from=2n",
              "let delay_ps = 1e12 * ((t_out_f - 1.0005e-9) + (t_out_r - 2.0005e-9)) / 2",
@@ -451,6 +471,29 @@ def step_delay(cells, swing, folder):
              "print delay_ps swapped_ps", ".endc", ".end", ""]
     fig, out = ngspice("\n".join(lines), folder)
     return figures(fig, out, ["delay_ps", "swapped_ps"])
+
+
+def side_delays(cells, swing, folder):
+    """Stage 3 driven by steps (step_stage), each output on its own: the delay of its 50%
+    crossing between its own settled levels, the mean of both edges, and the figure of the
+    swapped edges, ps: {output: (delay, swapped)}."""
+    lines = [*step_stage(cells, swing), ".control", "run"]
+    names = []
+    for out, net in (("Y", "y3"), ("Y_N", "y3n")):
+        for k, t0 in enumerate((1e-9, 2e-9, 3e-9)):
+            lines.append(f"meas tran lvl{k}_{net} avg v({net}) from={t0 - 0.1e-9:g} to={t0:g}")
+        for k, t0 in ((1, 1e-9), (2, 2e-9)):
+            lines += [f"let th = lvl{k - 1}_{net} + 0.5 * (lvl{k}_{net} - lvl{k - 1}_{net})",
+                      f"meas tran t{k}_{net} when v({net})=$&th cross=1 from={t0:g}"]
+        lines += [f"let delay_{net}_ps = 1e12 * ((t1_{net} - 1.0005e-9) "
+                  f"+ (t2_{net} - 2.0005e-9)) / 2",
+                  f"let swapped_{net}_ps = 1e12 * ((t2_{net} - 1.0005e-9) "
+                  f"+ (t1_{net} + 2e-9 - 2.0005e-9)) / 2",
+                  f"print delay_{net}_ps swapped_{net}_ps"]
+        names.append((out, f"delay_{net}_ps", f"swapped_{net}_ps"))
+    lines += [".endc", ".end", ""]
+    fig, text = ngspice("\n".join(lines), folder)
+    return {out: tuple(figures(fig, text, [d, sw])) for out, d, sw in names}
 
 
 def test_step_driven_delay_is_0p69_rc(extracted, extracted_delay, tmp_path):
@@ -464,6 +507,27 @@ def test_step_driven_delay_is_0p69_rc(extracted, extracted_delay, tmp_path):
           f"(R {r:.0f} ohm, C {c:.2f} fF), ratio {d / hand:.3f}")
     refuse(d, hand, swapped)
     assert d == pytest.approx(hand, rel=HAND_REL)
+
+
+def test_step_driven_delay_of_each_output_is_0p69_rc_of_its_own_node(extracted, extracted_x1,
+                                                                     extracted_node, tmp_path):
+    """Hand calculation, each side on its own: stage 3 driven by an ideal step of the chain's
+    swing, Y's own 50% crossing against 0.69 R C with R and C Y's, and Y_N's against Y_N's, so
+    that an error on one side's parts cannot hide behind the opposite error on the other's."""
+    _, parts, swing = extracted_node
+    sides = side_delays("".join(extracted.values()), swing, str(tmp_path))
+    checks = []
+    for out in ("Y", "Y_N"):
+        r = load_r(extracted_x1, out)
+        c = sum(parts[out].values())
+        hand = 0.69 * r * c * 1e-3
+        d, swapped = sides[out]
+        print(f"\nstage 3's {out} driven by 1 ps steps: delay {d:.1f} ps, 0.69 R C {hand:.1f} ps "
+              f"(R {r:.0f} ohm, C {c:.2f} fF), ratio {d / hand:.3f}")
+        checks.append((d, hand, swapped))
+    for d, hand, swapped in checks:
+        refuse(d, hand, swapped)
+        assert d == pytest.approx(hand, rel=HAND_REL)
 
 
 def swapped_delay(fig):

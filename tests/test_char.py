@@ -1,6 +1,7 @@
 """Characteriser"""
 
 import json
+import math
 import os
 import shutil
 
@@ -209,18 +210,18 @@ def test_interpolation_is_bilinear_and_refuses_a_point_outside():
 
 # ---- the axes against the transitions the library gives
 
-def coverage_pieces(specs, largest):
+def coverage_pieces(specs, largest, kind="rise_transition", arc=0):
     """Pieces whose transition tables are flat at 0.1 ns but for largest: {cell: ns}, the
-    greatest entry of its first arc's rise_transition."""
+    greatest entry of table kind of arc number arc (its first by default)."""
     out = {}
     for name, s in specs.items():
         arcs = []
         for k, (rel, o, _) in enumerate(s.arcs):
-            rise = [[0.1] * len(s.loads) for _ in s.slews]
-            if k == 0 and name in largest:
-                rise[-1][-1] = largest[name]
-            arcs.append({"related": rel, "output": o, "rise_transition": rise,
-                         "fall_transition": [[0.1] * len(s.loads) for _ in s.slews]})
+            tables = {t: [[0.1] * len(s.loads) for _ in s.slews]
+                      for t in ("rise_transition", "fall_transition")}
+            if k == arc % len(s.arcs) and name in largest:
+                tables[kind][-1][-1] = largest[name]
+            arcs.append({"related": rel, "output": o, **tables})
         out[name] = {"slews": list(s.slews), "arcs": arcs}
     return out
 
@@ -248,15 +249,30 @@ def test_coverage_holds_a_cmos_output_to_the_cmos_axis():
 
 
 def test_built_tables_stay_inside_their_axes():
-    """The pieces of every corner: the check that the merge makes, on what was built."""
+    """The pieces of every corner: the check that the merge makes, on what was built, and the
+    check between grid points, each of every arc's delays and transitions once, inside the
+    characteriser's bound."""
     specs = config.logic_cells(ROOT)
+    kinds = ("cell_rise", "cell_fall", "rise_transition", "fall_transition")
     for corner in config.corners(ROOT):
         ps = {n: merge.read_piece(ROOT, n, corner) for n in specs}
         if not all(ps.values()):
             pytest.fail(f"build/char lacks pieces at {corner}: run `make all` before this test")
         merge.check_coverage(specs, ps, corner)
         for name, p in ps.items():
-            assert p["between"], name
+            at = f"{name} at {corner}"
+            assert [(a["related"], a["output"]) for a in p["arcs"]] == \
+                [(rel, o) for rel, o, _ in specs[name].arcs], at
+            got = sorted((r["related"], r["output"], r["kind"]) for r in p["between"])
+            assert got == sorted((a["related"], a["output"], k) for a in p["arcs"]
+                                 for k in kinds), at
+            for r in p["between"]:
+                table_ps, sim_ps = r["table_ns"] * 1e3, r["ngspice_ns"] * 1e3
+                assert math.isfinite(table_ps) and table_ps > 0, (at, r)
+                assert math.isfinite(sim_ps) and sim_ps > 0, (at, r)
+                bound = max(config.BETWEEN_REL * sim_ps, config.BETWEEN_ABS * 1e3)
+                assert abs(table_ps - sim_ps) <= bound, (at, r)
+            print(f"{at}: {len(got)} figures between grid points inside their bound")
 
 
 def test_energy_is_the_supplys_less_leakage_less_cv2_shared_by_the_outputs(spec):
@@ -289,11 +305,17 @@ def test_leakage_goes_to_the_state_it_was_measured_in(spec, i_low, i_high):
     assert leak == {"!A&A_N": pytest.approx(-1.2 * i_low), "A&!A_N": pytest.approx(-1.2 * i_high)}
 
 
-def test_input_capacitance_is_charge_over_the_pins_swing(spec):
-    caps = measure.input_caps({(0, 0): point_values()}, spec, 1.2, "x")
-    assert caps["A"] == (pytest.approx(2.8e-16 / 0.4), pytest.approx(2.9e-16 / 0.4))
+@pytest.mark.parametrize("corner", ["tt", "ss", "ff"])
+def test_input_capacitance_is_charge_over_the_pins_swing(spec, corner):
+    c = config.corners(ROOT)[corner]
+    swing = c["params"]["swing"]
+    caps = {p: tuple(v * 1e15 for v in c_pin) for p, c_pin in
+            measure.input_caps({(0, 0): point_values()}, spec, c, "x").items()}
+    assert caps["A"] == (pytest.approx(0.28 / swing, abs=1e-6),
+                         pytest.approx(0.29 / swing, abs=1e-6))
     # the complement falls at the first edge
-    assert caps["A_N"] == (pytest.approx(3.4e-16 / 0.4), pytest.approx(3.3e-16 / 0.4))
+    assert caps["A_N"] == (pytest.approx(0.34 / swing, abs=1e-6),
+                           pytest.approx(0.33 / swing, abs=1e-6))
 
 
 # ---- the command
@@ -394,6 +416,33 @@ def test_levels_are_arithmetic_on_vdd_and_the_params(expr, value):
                                                                                  abs=1e-9)
 
 
+@pytest.mark.parametrize("corner,low", [("ss", 0.748), ("ff", 0.881)])
+def test_cml_inputs_swing_by_the_corners_own_swing(spec, corner, low):
+    """At ss and ff a CML input runs from VDD less that corner's swing (0.332 and 0.439 V) to
+    VDD, in the grid's ramps, the bias step's held state and the table's square wave; tt's
+    0.391 V would give 0.689 and 0.929 V."""
+    c = config.corners(ROOT)[corner]
+    lo, hi = spec.input_levels("A", c)
+    assert (lo * 1e3, hi * 1e3) == (pytest.approx(low * 1e3, abs=1e-6),
+                                    pytest.approx(c["vdd"] * 1e3, abs=1e-6))
+    vdd = f"{c['vdd']:g}"
+    grid = benches.deck(spec, c, ["net.spice"], "/opt/pdk", spec.slews, spec.loads, "caps.sp")
+    assert f"\nva A 0 pwl(0 {low:g} 3e-10 {low:g} {{3e-10+slew/0.6}} {vdd} " in grid
+    assert f"\nva_n A_N 0 pwl(0 {vdd} 3e-10 {vdd} {{3e-10+slew/0.6}} {low:g} " in grid
+    assert f"when v(A)={(low + c['vdd']) / 2:g} cross=1" in grid
+    caps = benches.caps_circuit(spec, c, ["net.spice"], "/opt/pdk")
+    assert f"\nva A 0 {low:g}\n" in caps and f"\nva_n A_N 0 {vdd}\n" in caps
+    runs = table.circuit(spec, c, ["net.spice"], "/opt/pdk")
+    assert f"\nva A 0 pulse({{{low:g}+({vdd}-{low:g})*pol}}" in runs
+
+
+def test_level_naming_an_unknown_param_fails(spec):
+    s = config.CellSpec(CELL, {"levels": {"A": ["vdd - swign", "vdd"],
+                                          "A_N": ["vdd - swing", "vdd"]}}, spec.mod)
+    with pytest.raises(EvError, match="names swign, not one of swing, vbias, vdd, vtail"):
+        s.input_levels("A", config.corners(ROOT)["ss"])
+
+
 @pytest.mark.parametrize("expr,word", [("vtial", "names vtail"), ("__import__('os')", "not a number"),
                                        ("vdd -", "can't be evaluated"), (True, "not a number"),
                                        ("vtail", "names vtail")])
@@ -439,7 +488,9 @@ def test_table_of_a_linear_stage(tmp_path, capsys):
     with open(merge.piece_path(str(root), CELL, "tt")) as f:
         p = json.load(f)
     t = p["table"]
-    assert t["swing_y"] == pytest.approx(0.4, abs=1e-3)
+    # the stub's outputs follow its inputs, which swing by tt's swing
+    swing = config.corners(ROOT)["tt"]["params"]["swing"]
+    assert t["swing_y"] * 1e3 == pytest.approx(swing * 1e3, abs=1)
     # a 1 kohm, 50 ps pole with the fan-out-one stage's 2 fF on it: 52 ps; its 50% crossing
     # after a ramp lags the ramp's middle by about the time constant
     assert t["delay_fo1_ps"] == pytest.approx(52 * 0.69 + 10, rel=0.35)
@@ -558,3 +609,183 @@ def test_termination_capacitance_counts_its_pair_coupling_twice(tmp_path):
     assert caps["VTAIL"] == pytest.approx(0.3, rel=0.01)
     assert caps["VBIAS"] == pytest.approx(0.2, rel=0.01)
     assert p["leakage"] * 1e6 == pytest.approx(14.4, rel=1e-3)
+
+
+# ---- leakage at each corner's supply
+
+TAIL_UA = 50.0
+
+
+@pytest.mark.parametrize("corner", ["ss", "ff"])
+def test_logic_cell_leakage_is_its_tail_current_times_the_corners_vdd(tmp_path, capsys, corner):
+    """Hand figure: the linear stage with 50 uA from VDD to VSS in place of its resistor draws
+    that current in either state, so its leakage is 50 uA times the corner's own VDD (54 uW at
+    ss, 66 uW at ff), not times tt's 1.2 V."""
+    root = stub_project(tmp_path, 50e-12)
+    path = root / config.EXTRACTED / f"{CELL}.spice"
+    text = path.read_text()
+    assert "rtail VDD VSS 20k" in text
+    path.write_text(text.replace("rtail VDD VSS 20k", f"itail VDD VSS {TAIL_UA:g}u"))
+    assert char.main([CELL, "--corners", corner, "--no-merge"], root=str(root)) == 0, \
+        capsys.readouterr().err
+    with open(merge.piece_path(str(root), CELL, corner)) as f:
+        p = json.load(f)
+    hand = TAIL_UA * config.corners(ROOT)[corner]["vdd"]
+    leak = {state: w * 1e6 for state, w in p["leakage"].items()}
+    print(f"stub {CELL} at {corner}: leakage {leak} uW, hand {hand:.2f} uW")
+    assert len(leak) == 2
+    for state, w in leak.items():
+        assert w == pytest.approx(hand, rel=0.02), state
+
+
+@pytest.mark.parametrize("corner", ["ss", "ff"])
+def test_static_cell_leakage_is_its_current_times_the_corners_vdd(tmp_path, corner):
+    """Hand figure: a stub ev_term that draws 50 uA from VDD to VSS leaks 50 uA times the
+    corner's own VDD."""
+    root = project_copy(tmp_path, netlists=False)
+    (root / config.EXTRACTED).mkdir(parents=True)
+    (root / config.EXTRACTED / "ev_term.spice").write_text("\n".join([
+        ".subckt ev_term A A_N VTAIL VBIAS VDD VSS", "ca A VSS 1f", "can A_N VSS 1f",
+        "ct VTAIL VSS 0.3f", "cb VBIAS VSS 0.2f", f"itail VDD VSS {TAIL_UA:g}u", ".ends", ""]))
+    spec = config.static_cells(str(root))["ev_term"]
+    piece = char.run_static_job(spec, config.corners(str(root))[corner], str(root),
+                                os.environ["PDK_ROOT"])
+    with open(piece) as f:
+        p = json.load(f)
+    hand = TAIL_UA * config.corners(ROOT)[corner]["vdd"]
+    print(f"stub ev_term at {corner}: leakage {p['leakage'] * 1e6:.2f} uW, hand {hand:.2f} uW")
+    assert p["leakage"] * 1e6 == pytest.approx(hand, rel=0.02)
+
+
+# ---- the check between grid points, each edge and output its own
+
+# (delay, 20-80% time) in ps of each output's edges; A_N crosses its middle 5 ps after A
+EDGES = {("Y", "fall"): (60.0, 50.0), ("Y", "rise"): (40.0, 30.0),
+         ("Y_N", "rise"): (50.0, 40.0), ("Y_N", "fall"): (70.0, 80.0)}
+A_N_LAG_PS = 5.0
+
+
+def uneven_values():
+    """A point of ev_cml_inv_x1 whose edges take EDGES: Y falls at the first edge and rises
+    at the second, Y_N the other way, each timed from its arc's own input."""
+    v = point_values()
+    for k in (1, 2):
+        v[f"in{k}_a_n"] = v[f"in{k}_a"] + A_N_LAG_PS * 1e-12
+    for out, first in (("Y", "fall"), ("Y_N", "rise")):
+        rel = "a" if out == "Y" else "a_n"
+        for k, edge_name in ((1, first), (2, "rise" if first == "fall" else "fall")):
+            delay_ps, slew_ps = EDGES[out, edge_name]
+            t = v[f"in{k}_{rel}"]
+            o = out.lower()
+            v[f"out{k}_20_{o}"] = t + (delay_ps - slew_ps / 2) * 1e-12
+            v[f"out{k}_50_{o}"] = t + delay_ps * 1e-12
+            v[f"out{k}_80_{o}"] = t + (delay_ps + slew_ps / 2) * 1e-12
+    return v
+
+
+def uneven_arcs(spec):
+    """Flat tables that hold each arc's own EDGES."""
+    n, m = len(AXES[0]), len(AXES[1])
+    arcs = []
+    for rel, out, sense in spec.arcs:
+        a = {"related": rel, "output": out, "sense": sense}
+        for edge_name in ("rise", "fall"):
+            delay_ps, slew_ps = EDGES[out, edge_name]
+            a[f"cell_{edge_name}"] = [[delay_ps / 1e3] * m for _ in range(n)]
+            a[f"{edge_name}_transition"] = [[slew_ps / 1e3] * m for _ in range(n)]
+        arcs.append(a)
+    return arcs
+
+
+def test_between_check_takes_each_edge_and_output_its_own(spec):
+    """Rise and fall differ, and Y and Y_N, by more than the 5% bound: tables that hold each
+    exactly pass, and each figure is the one of its own output and edge."""
+    out = measure.between({"between": uneven_values()}, spec, uneven_arcs(spec), *AXES, 1.2,
+                          "x")
+    got = {(r["output"], r["kind"]): (r["table_ns"] * 1e3, r["ngspice_ns"] * 1e3) for r in out}
+    assert len(out) == len(got) == 8
+    for (o, edge_name), (delay_ps, slew_ps) in EDGES.items():
+        for kind, want in ((f"cell_{edge_name}", delay_ps), (f"{edge_name}_transition", slew_ps)):
+            assert got[o, kind] == (pytest.approx(want, abs=1e-6), pytest.approx(want, abs=1e-6))
+
+
+@pytest.mark.parametrize("swap", ["edges", "outputs"])
+def test_between_check_fails_tables_of_the_other_edge_or_output(spec, swap):
+    """The same run against tables whose rise and fall, or whose Y and Y_N, trade places."""
+    arcs = uneven_arcs(spec)
+    if swap == "edges":
+        for a in arcs:
+            a["cell_rise"], a["cell_fall"] = a["cell_fall"], a["cell_rise"]
+            a["rise_transition"], a["fall_transition"] = a["fall_transition"], a["rise_transition"]
+    else:
+        for k in ("cell_rise", "cell_fall", "rise_transition", "fall_transition"):
+            arcs[0][k], arcs[1][k] = arcs[1][k], arcs[0][k]
+    with pytest.raises(EvError, match="between grid points"):
+        measure.between({"between": uneven_values()}, spec, arcs, *AXES, 1.2, "x")
+
+
+# ---- the deck's slews and loads
+
+def deck_runs(text):
+    """{marker: {param: value}} of a deck's transients: the values that alterparam has set
+    when each @point or @between marker prints; a value holds from one run to the next."""
+    params = {}
+    runs = {}
+    for line in text.splitlines():
+        f = line.split()
+        if f[:1] == ["alterparam"]:
+            name, value = f[1].split("=")
+            params[name] = float(value)
+        elif f[:1] == ["echo"] and f[1] in ("@point", "@between"):
+            runs[" ".join(f[1:])] = dict(params)
+    return runs
+
+
+@pytest.mark.parametrize("corner", ["tt", "ss", "ff"])
+def test_deck_runs_each_grid_point_and_the_between_point_at_its_slew_and_load(corner):
+    """Slews are in ns and loads in pF in the configuration, seconds and farads in the deck:
+    each run's slew in ps and every output's load in fF, ev_cml_inv_x1's between point 80 ps
+    and 4.5 fF."""
+    for name, s in config.logic_cells(ROOT).items():
+        text = benches.deck(s, config.corners(ROOT)[corner], ["net.spice"], "/opt/pdk", s.slews,
+                            s.loads, "caps.sp")
+        runs = deck_runs(text)
+        slew_ns, load_pf, _, _ = config.between_point(s.slews, s.loads)
+        want = {"@between": (slew_ns, load_pf)}
+        for i, slew in enumerate(s.slews):
+            for j, load in enumerate(s.loads):
+                want[f"@point slew={i} load={j}"] = (slew, load)
+        assert sorted(runs) == sorted(want), name
+        if name == CELL:
+            assert (slew_ns * 1e3, load_pf * 1e3) == (pytest.approx(80.0, abs=1e-6),
+                                                      pytest.approx(4.5, abs=1e-6))
+        for marker, (slew, load) in want.items():
+            p = runs[marker]
+            assert p["slew"] * 1e12 == pytest.approx(slew * 1e3, abs=1e-6), (name, marker)
+            for o in s.outputs:
+                assert p[f"c_{o.lower()}"] * 1e15 == pytest.approx(load * 1e3, abs=1e-6), \
+                    (name, marker, o)
+        print(f"{name} at {corner}: {len(runs)} runs at their slews and loads")
+
+
+# ---- the coverage check on the fall transitions
+
+def fall_coverage_pieces(specs, largest):
+    """Pieces whose transition tables are flat at 0.1 ns but for largest: {cell: ns}, the
+    greatest entry of its last arc's fall_transition."""
+    return coverage_pieces(specs, largest, "fall_transition", -1)
+
+
+@pytest.mark.parametrize("cell,kind,corner", [("ev_cml_inv_x1", "cml", "tt"),
+                                              ("ev_cml_drv_x1", "cml", "ff"),
+                                              ("ev_cml2cmos_x1", "cmos", "ss")])
+def test_coverage_takes_a_fall_transition_past_the_axis(cell, kind, corner):
+    specs = config.logic_cells(ROOT)
+    end = config.SLEWS_CML[-1] if kind == "cml" else config.SLEWS_CMOS[-1]
+    out = specs[cell].arcs[-1][1]
+    assert specs[cell].output_kind(out) == kind
+    merge.check_coverage(specs, fall_coverage_pieces(specs, {cell: end - 0.001}), corner)
+    with pytest.raises(EvError, match=f"{cell}'s output {out} reaches a transition of "
+                                      f"{(end + 0.001) * 1e3:.1f} ps, past the "
+                                      f"{end * 1e3:g} ps end of .*'s {kind.upper()} input axis"):
+        merge.check_coverage(specs, fall_coverage_pieces(specs, {cell: end + 0.001}), corner)

@@ -164,7 +164,7 @@ def table_node(folder):
     swing = (row["swing_y_v"] + row["swing_y_n_v"]) / 2
     if not 0.1 < swing < 1.0:
         pytest.fail(f"the table's swing of ev_cml_inv_x1 at tt is {swing} V")
-    lo, hi = spec.input_levels("A", corner["vdd"])
+    lo, hi = spec.input_levels("A", corner)
     parts = node_parts(net, prelude, benches.header(corner, pdk), corner["vdd"], swing, hi - lo,
                        folder)
     return parts, swing

@@ -10,10 +10,10 @@ module ev_cml_drv_x1 (A, A_N, Y, Y_N);
   output Y_N;
   assign Y = ~A;
   assign Y_N = ~A_N;
-  // delays at tt, 47 ps input slew and 4 fF load, from python -m evencurrent.char
+  // delays at tt, 30 ps input slew and 3 fF load, from python -m evencurrent.char
   specify
-    (A => Y) = (0.0242, 0.0232);
-    (A_N => Y_N) = (0.0264, 0.0250);
+    (A => Y) = (0.0255, 0.0240);
+    (A_N => Y_N) = (0.0278, 0.0258);
   endspecify
 endmodule
 `endcelldefine

@@ -9,10 +9,10 @@ module ev_cml_inv_x1 (A, A_N, Y, Y_N);
   output Y_N;
   assign Y = ~A;
   assign Y_N = ~A_N;
-  // delays at tt, 47 ps input slew and 4 fF load, from python -m evencurrent.char
+  // delays at tt, 30 ps input slew and 3 fF load, from python -m evencurrent.char
   specify
-    (A => Y) = (0.0411, 0.0374);
-    (A_N => Y_N) = (0.0452, 0.0416);
+    (A => Y) = (0.0411, 0.0375);
+    (A_N => Y_N) = (0.0453, 0.0417);
   endspecify
 endmodule
 `endcelldefine

@@ -12,7 +12,7 @@ PARAMS.update({
     "tail_w": (1.0, 0.5, 1.5, "tail NMOS width of one finger, um"),
     "tail_l": (0.5, 0.13, 1.0, "tail NMOS length, um"),
     "tail_nf": (1, 1, 2, "tail NMOS fingers (drive)"),
-    "pair_w": (1.0, 0.5, 1.5, "pair NMOS width, um"),
+    "pair_w": (1.0, 0.5, 2.0, "pair NMOS width, um"),
     "pair_l": (0.13, 0.13, 0.5, "pair NMOS length, um"),
 })
 CHOICES = {"load": ("rppd",)}
@@ -23,10 +23,11 @@ DEFAULTS["load"] = "rppd"
 VARIANTS = {"ev_cml_inv_x1": {}}
 # the driver of a net that ev_term terminates: twice the x1 tail current into the x1 load, so
 # that the terminated net (its load and ev_term's in parallel) swings as an x1 net does; its
-# pair is 1.5 times as wide, so that an x1 input swing still steers the doubled current at ss,
-# where a 1 um pair left the terminated swing under 0.30 V (run term_swing_pair1 of
-# tests/cases/second_review/second_review.toml)
-VARIANTS["ev_cml_drv_x1"] = {"tail_nf": 2, "pair_w": 1.5}
+# pair is 1.88 um wide, near twice the x1 pair, so that an x1 input swing steers the doubled
+# current as fully as it steers the x1 current: the terminated net then swings within 1.1 mV of
+# an x1 stage at every corner, where a 1.5 um pair left it 13 mV under at ss (row
+# term_swing_match: `signoff sim signoff/evencurrent.toml term_swing`)
+VARIANTS["ev_cml_drv_x1"] = {"tail_nf": 2, "pair_w": 1.88}
 
 PINS = (("A", "INPUT"), ("A_N", "INPUT"), ("Y", "OUTPUT"), ("Y_N", "OUTPUT"),
         ("VTAIL", "INPUT"), ("VBIAS", "INPUT"), ("VDD", "INOUT"), ("VSS", "INOUT"))
@@ -128,9 +129,9 @@ def layout(cell, p):
     return finish(cell, f["width"])
 
 
-def core(cell, p):
+def core(cell, p, pins=True):
     """Everything but the tail gate's tie to VTAIL, the input pins and the rails; returns the
-    floorplan."""
+    floorplan. Without pins, Y and Y_N end in plain Metal2 where their pins would be."""
     ly = cell.layout()
     f = plan(p)
     k_a, k_y = f["k_a"], f["k_y"]
@@ -188,7 +189,8 @@ def core(cell, p):
     rect(cell, "Metal1", out_l[0], out_l[1] - 0.15, x_y + 0.105, y_y + M1_WIRE / 2)
     rect(cell, "Metal1", out_l[0], y_y - M1_WIRE / 2, d1_x, y_y + M1_WIRE / 2)
     draw.via1(cell, x_y, y_y)
-    draw.m2_pin(cell, "Y", k_y, y_y - PIN_MARGIN, y_y + PIN_MARGIN)
+    output = draw.m2_pin if pins else draw.m2_piece
+    output(cell, "Y", k_y, y_y - PIN_MARGIN, y_y + PIN_MARGIN)
 
     # Y_N: the far drain up a Metal2 stub, left above A_N's contact, and down Metal2 on the
     # pin's track to the load's output; the pin is the piece beside Y's
@@ -199,7 +201,7 @@ def core(cell, p):
     draw.via1(cell, x_yn, yn_y)
     draw.via1(cell, x_yn, out_r[1])
     rect(cell, "Metal2", x_yn - 0.1, out_r[1] - 0.145, x_yn + 0.1, yn_y + 0.145)
-    draw.m2_pin(cell, "Y_N", k_y + 1, y_y - PIN_MARGIN, y_y + PIN_MARGIN)
+    output(cell, "Y_N", k_y + 1, y_y - PIN_MARGIN, y_y + PIN_MARGIN)
     return f
 
 

@@ -144,7 +144,7 @@ def characterise(log, spec, corner, slews, loads, where):
         "table": table.parse(log, spec, where),
         "arcs": arcs,
         "between": measure.between(points, spec, arcs, slews, loads, vdd, where),
-        "caps": {p: list(c) for p, c in measure.input_caps(points, spec, vdd, where).items()},
+        "caps": {p: list(c) for p, c in measure.input_caps(points, spec, corner, where).items()},
         "bias_caps": measure.bias_caps(bias, where),
         "leakage": measure.leakage(points, spec, vdd, where),
     }

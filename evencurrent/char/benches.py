@@ -71,14 +71,13 @@ def deck(spec, corner, netlists, pdk_root, slews, loads, caps_file, table_lines=
     loaded, and one more at the check point between grid points; then, in caps_file's
     circuit, the bias pins' capacitance. Each point prints a marker line and its raw
     measures; measure.py turns them into tables. Slews are in ns, loads in pF."""
-    vdd = corner["vdd"]
     d = spec.driver()
     lines = [f"* char: {spec.name} at {corner['name']}", *circuit(spec, corner, netlists, pdk_root),
              f".param slew={slews[0] * 1e-9:g}",
              " ".join([".param"] + [f"c_{o.lower()}=1e-21" for o in spec.outputs]),
              *fixture_lines(spec, corner)]
     for pin in spec.inputs:
-        lo, hi = spec.input_levels(pin, vdd)
+        lo, hi = spec.input_levels(pin, corner)
         lines.append(f"v{pin.lower()} {pin} 0 {_ramp(lo, hi, pin == d)}")
     lines.append(f"xdut {' '.join(spec.pins)} {spec.name}")
     for o in spec.outputs:
@@ -92,7 +91,7 @@ def deck(spec, corner, netlists, pdk_root, slews, loads, caps_file, table_lines=
             for o in spec.outputs:
                 lines.append(f"alterparam c_{o.lower()}={c * 1e-12:g}")
             lines += ["reset", f"tran 1p {T_STOP:g} 0 2p", f"echo @point slew={i} load={j}"]
-            lines += point_measures(spec, vdd)
+            lines += point_measures(spec, corner)
 
     # the check point between grid points
     s, c, _, _ = config.between_point(slews, loads)
@@ -100,7 +99,7 @@ def deck(spec, corner, netlists, pdk_root, slews, loads, caps_file, table_lines=
     for o in spec.outputs:
         lines.append(f"alterparam c_{o.lower()}={c * 1e-12:g}")
     lines += ["reset", f"tran 1p {T_STOP:g} 0 2p", "echo @between"]
-    lines += point_measures(spec, vdd)
+    lines += point_measures(spec, corner)
 
     # the measured table's runs
     lines += list(table_lines)
@@ -121,7 +120,6 @@ BIAS_PINS = ("VTAIL", "VBIAS")
 def caps_circuit(spec, corner, netlists, pdk_root):
     """The cell held in its first legal state, each bias pin stepped by BIAS_STEP at 0.1 ns
     from its bias level at the corner (0 V where it is left open)."""
-    vdd = corner["vdd"]
     levels = spec.bias_levels(corner)
     base = {pin: levels.get(pin) or 0.0 for pin in BIAS_PINS}
     kept = [ln.strip() for ln in spec.fixture.splitlines() if ln.strip()]
@@ -133,13 +131,13 @@ def caps_circuit(spec, corner, netlists, pdk_root):
                      f"{v0 + BIAS_STEP:g})")
     _, state = spec.states()[0]
     for pin in spec.inputs:
-        lo, hi = spec.input_levels(pin, vdd)
+        lo, hi = spec.input_levels(pin, corner)
         lines.append(f"v{pin.lower()} {pin} 0 {hi if state.get(pin) else lo:g}")
     lines += [f"xdut {' '.join(spec.pins)} {spec.name}", ".end", ""]
     return "\n".join(lines)
 
 
-def point_measures(spec, vdd):
+def point_measures(spec, corner):
     """Raw measures of one transient: each output's levels and crossings, each input's
     middle crossing and charge, the supply's charge and its settled currents."""
     m = [f"meas tran ileak0 avg i(vdd) from={T1 - SETTLE:g} to={T1:g}"]
@@ -148,7 +146,7 @@ def point_measures(spec, vdd):
         m.append(f"meas tran ileak{k} avg i(vdd) from={t_end - GUARD - SETTLE:g} "
                  f"to={t_end - GUARD:g}")
         for pin in spec.inputs:
-            lo, hi = spec.input_levels(pin, vdd)
+            lo, hi = spec.input_levels(pin, corner)
             p = pin.lower()
             m.append(f"meas tran in{k}_{p} when v({pin})={(lo + hi) / 2:.6g} cross=1 "
                      f"from={t0:g}")

@@ -123,9 +123,12 @@ class CellSpec:
     def input_kind(self):
         return "cml" if self.cml_inputs else "cmos"
 
-    def input_levels(self, pin, vdd):
+    def input_levels(self, pin, corner):
+        """(low, high) of an input at a corner, from its stated levels with the corner's vdd
+        and params, or the rails."""
         lo, hi = self.levels.get(pin, ["0", "vdd"])
-        return evaluate(lo, vdd), evaluate(hi, vdd)
+        vdd, params = corner["vdd"], corner.get("params")
+        return evaluate(lo, vdd, params), evaluate(hi, vdd, params)
 
     def bias_levels(self, corner):
         """{bias pin: level in V, or None where the fixture leaves it open} at a corner."""

@@ -116,14 +116,14 @@ def leakage(points, spec, vdd, where):
     return {low_name: -vdd * i_low, high_name: -vdd * i_high}
 
 
-def input_caps(points, spec, vdd, where):
+def input_caps(points, spec, corner, where):
     """{pin: (rise capacitance, fall capacitance)} in farads: the charge each input's source
     gives over an edge, over the pin's own swing, at the first point."""
     first = points[(0, 0)]
     d = spec.driver()
     out = {}
     for pin in spec.inputs:
-        lo, hi = spec.input_levels(pin, vdd)
+        lo, hi = spec.input_levels(pin, corner)
         q1, q2 = _need(first, [f"qin1_{pin.lower()}", f"qin2_{pin.lower()}"], where)
         # the driver and its true partners rise at the first edge, the complements fall
         q_rise, q_fall = (q1, q2) if pin == d else (q2, q1)

@@ -73,6 +73,23 @@ def check_coverage(specs, by_cell, corner):
                           f"{kind.upper()} input axis")
 
 
+def specify_point(piece):
+    """(input slew ns, load pF) of the specify delays, from the piece's own axes."""
+    where = f"the piece of {piece.get('cell')} at {piece.get('corner')}"
+    point = []
+    for name, k in zip(("slews", "loads"), SPECIFY_AT):
+        axis = piece.get(name)
+        if not isinstance(axis, list) or len(axis) <= k:
+            raise EvError(f"{where} has no {name} axis with a point {k}, where the specify "
+                          f"delays are taken: run `{COMMAND} {piece.get('cell')} --corners "
+                          f"{piece.get('corner')}` again")
+        if isinstance(axis[k], bool) or not isinstance(axis[k], (int, float)):
+            raise EvError(f"{where} holds {axis[k]!r} at point {k} of its {name} axis, not a "
+                          f"number")
+        point.append(float(axis[k]))
+    return tuple(point)
+
+
 def specify(piece):
     """[(related, output, rise ns, fall ns)] from a piece's tables."""
     i, j = SPECIFY_AT

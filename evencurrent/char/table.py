@@ -5,7 +5,7 @@ import io
 import re
 
 from ..errors import EvError
-from . import benches
+from . import benches, config
 
 # the cell that loads an output at fan-out one: a CML output drives one x1 inverter's pair, a
 # CMOS output one CMOS-to-CML converter's input
@@ -18,6 +18,10 @@ TOGGLE_RANGE = (0.25e9, 12e9)
 TOGGLE_STEPS = 12
 TOGGLE_SHARE = 0.9
 
+# the delay at 10 fF: the Liberty tables' row at this slew index, interpolated to this load (pF)
+LIBERTY_SLEW_AT = 1
+LIBERTY_LOAD = 0.01
+
 COLUMNS = ("cell", "corner", "extraction", "swing_min_v", "swing_y_v", "swing_y_n_v",
            "i_static_ua", "delay_fo1_ps", "delay_10ff_ps", "toggle_ghz", "static_uw")
 
@@ -29,14 +33,13 @@ def fo1_cell(spec):
 def circuit(spec, corner, netlists, pdk_root):
     """The cell with its fixture, a square wave on its inputs (pol = 1 starts it high) and
     one fan-out-one cell on its outputs."""
-    vdd = corner["vdd"]
     d = spec.driver()
     ramp = SLEW / 0.6
     lines = [f"* char: {spec.name} table runs at {corner['name']}",
              *benches.circuit(spec, corner, netlists, pdk_root),
              f".param period={FO1_PERIOD:g} pol=0", *benches.fixture_lines(spec, corner)]
     for pin in spec.inputs:
-        lo, hi = spec.input_levels(pin, vdd)
+        lo, hi = spec.input_levels(pin, corner)
         a, b = (lo, hi) if pin == d else (hi, lo)
         lines.append(f"v{pin.lower()} {pin} 0 pulse({{{a:.6g}+({b:.6g}-{a:.6g})*pol}} "
                      f"{{{b:.6g}+({a:.6g}-{b:.6g})*pol}} 0.2n {ramp:g} {ramp:g} "
@@ -55,9 +58,8 @@ def circuit(spec, corner, netlists, pdk_root):
 def control(spec, corner, circuit_file):
     """Control lines: DC levels, the delay at fan-out one (first arc, both edges) and the
     toggle search, each printed under @table."""
-    vdd = corner["vdd"]
     rel, out, _ = spec.arcs[0]
-    lo, hi = spec.input_levels(rel, vdd)
+    lo, hi = spec.input_levels(rel, corner)
     outs = [o.lower() for o in spec.outputs]
     c = [f"source {circuit_file}", "op"]
     for o in outs:
@@ -161,9 +163,11 @@ def row(piece, table, extraction):
     swings = {o: table[f"swing_{o.lower()}"] for o in piece["outputs"]}
     leak = sum(piece["leakage"].values()) / len(piece["leakage"])
     arc = piece["arcs"][0]
-    d10 = [interpolate_load(arc[k][1], piece["loads"], 0.01) for k in ("cell_rise", "cell_fall")]
+    d10 = [interpolate_load(arc[k][LIBERTY_SLEW_AT], piece["loads"], LIBERTY_LOAD)
+           for k in ("cell_rise", "cell_fall")]
     return {
         "cell": piece["cell"], "corner": piece["corner"], "extraction": extraction,
+        "liberty_slew_ns": piece["slews"][LIBERTY_SLEW_AT],
         "swing_min_v": min(swings.values()), "swing_y_v": swings.get("Y"),
         "swing_y_n_v": swings.get("Y_N"), "i_static_ua": leak / piece["vdd"] * 1e6,
         "delay_fo1_ps": table["delay_fo1_ps"], "delay_10ff_ps": sum(d10) / 2 * 1e3,
@@ -188,28 +192,58 @@ def csv_text(rows):
     return out.getvalue()
 
 
-HEADINGS = {
-    "cell": "cell", "corner": "corner", "extraction": "extraction",
-    "swing_min_v": "least swing (V)", "swing_y_v": "Y swing (V)", "swing_y_n_v": "Y_N swing (V)",
-    "i_static_ua": "static current (uA)", "delay_fo1_ps": "delay, FO1 (ps)",
-    "delay_10ff_ps": "delay, 10 fF (ps)", "toggle_ghz": "toggle rate (GHz)",
-    "static_uw": "static power (uW)",
-}
+def liberty_slews():
+    """{kind: input slew in ns} of the Liberty row that gives the delay at 10 fF."""
+    return {"cml": config.SLEWS_CML[LIBERTY_SLEW_AT], "cmos": config.SLEWS_CMOS[LIBERTY_SLEW_AT]}
+
+
+def headings():
+    """Column headings that name the run or table each figure comes from."""
+    edges = f"{SLEW * 1e12:g} ps edges"
+    cml, cmos = (liberty_slews()[k] * 1e3 for k in ("cml", "cmos"))
+    return {
+        "cell": "cell", "corner": "corner", "extraction": "extraction",
+        "swing_min_v": "least swing (V)", "swing_y_v": "Y swing (V)",
+        "swing_y_n_v": "Y_N swing (V)", "i_static_ua": "static current (uA)",
+        "delay_fo1_ps": f"delay, FO1, {edges} (ps)",
+        "delay_10ff_ps": f"delay, {LIBERTY_LOAD * 1e3:g} fF, Liberty at {cml:g} ps (CML) / "
+                         f"{cmos:g} ps (CMOS) (ps)",
+        "toggle_ghz": f"toggle rate, FO1, {edges} (GHz)", "static_uw": "static power (uW)",
+    }
 
 
 def md_text(rows, corners, command):
-    """The measured table for reading: the corners' conditions, then one line a cell, corner
-    and extraction."""
+    """The measured table for reading: where each figure comes from, the corners' conditions,
+    then one line a cell, corner and extraction."""
+    slews = liberty_slews()
+    for r in rows:
+        if not any(abs(r["liberty_slew_ns"] - s) < 1e-9 for s in slews.values()):
+            raise EvError(f"{r['cell']} at {r['corner']} ({r['extraction']}) has its "
+                          f"{LIBERTY_LOAD * 1e3:g} fF delay at a {r['liberty_slew_ns'] * 1e3:g} ps "
+                          f"input slew, not at {slews['cml'] * 1e3:g} ps (CML) or "
+                          f"{slews['cmos'] * 1e3:g} ps (CMOS): characterise it again")
+    load = f"{LIBERTY_LOAD * 1e3:g} fF"
     lines = [f"<!-- generated by `{command}`; do not edit -->", "# Measured table", "",
-             "Each line is one cell at one corner on one extraction: `magic` is the netlist "
-             "that `signoff extract` writes, `kpex` the one of klayout-pex (2.5D). Swings are "
-             "single-ended and settled, with one fan-out-one load on the outputs; the delay is "
-             "from the first input to the first output, the mean of both edges, at fan-out one "
-             f"and, from the Liberty tables, at 10 fF; the toggle rate is the highest "
-             f"square-wave input frequency at which every output still swings "
-             f"{TOGGLE_SHARE:.0%} of its DC swing. Inputs have {SLEW * 1e12:.0f} ps edges "
-             "(20 to 80%). VTAIL and VBIAS are held at the corner's levels, those that ev_bias_rep "
+             "Each line is one cell at one corner on one extraction. The `magic` lines use the "
+             "netlist that `signoff extract` writes, and the `kpex` lines the one of klayout-pex "
+             "(2.5D). VTAIL and VBIAS are held at the corner's levels, those that ev_bias_rep "
              "gives.", "",
+             "The swings, the delay at fan-out one (FO1) and the toggle rate come from the "
+             f"table's own runs. There the cell drives one fan-out-one cell, {FO1_CML} on a CML "
+             f"output and {FO1_CMOS} on a CMOS output, and ideal sources drive its inputs with "
+             f"{SLEW * 1e12:g} ps edges (20 to 80%). The swings are single-ended, between the "
+             "settled levels of both input states. The FO1 delay is that of the cell alone, a "
+             "single stage. It runs from the first input's 50% crossing to the first output's "
+             "50% crossing of its own settled swing, and it is the mean of the rising and the "
+             "falling edge. The toggle rate is the highest square-wave input frequency at which "
+             f"every output still swings {TOGGLE_SHARE:.0%} of its settled swing.", "",
+             f"The delay at {load} comes from the Liberty tables, not from a run of its own. It "
+             f"is the cell_rise and cell_fall of the same arc, interpolated to {load} along the "
+             f"tables' row at a {slews['cml'] * 1e3:g} ps input slew for a cell with CML inputs "
+             f"and {slews['cmos'] * 1e3:g} ps for a cell with CMOS inputs, and it is the mean of "
+             "the two. It thus differs from the FO1 delay in its input slew as well as in its "
+             "load, so you should not read the difference between them as the cost of the load "
+             "alone.", "",
              "| corner | process | VDD (V) | temperature (C) | resistors, capacitors | "
              "VTAIL, VBIAS (V) |",
              "|---|---|---|---|---|---|"]
@@ -219,7 +253,8 @@ def md_text(rows, corners, command):
         lines.append(f"| {c['name']} | {c['process']} | {c['vdd']:g} | {c['temp']:g} | "
                      f"{c.get('res', 'typ')}, {c.get('cap', 'typ')} | "
                      f"{levels} |")
-    lines += ["", "| " + " | ".join(HEADINGS[c] for c in COLUMNS) + " |",
+    names = headings()
+    lines += ["", "| " + " | ".join(names[c] for c in COLUMNS) + " |",
               "|" + "---|" * len(COLUMNS)]
     for r in sorted(rows, key=lambda r: (r["cell"], r["corner"], r["extraction"])):
         lines.append("| " + " | ".join(_fmt(r[c]) for c in COLUMNS) + " |")

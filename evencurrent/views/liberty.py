@@ -1,6 +1,7 @@
 """Liberty writer"""
 
 from .. import template
+from ..errors import EvError
 
 
 def _n(v):
@@ -39,14 +40,25 @@ def templates(axes):
     return out, names
 
 
+def _level(v):
+    return f"{v:.3f}" if abs(v - round(v, 3)) < 1e-9 else _n(v)
+
+
 def header(name, corner):
     """The library's header as the kit writes it: units, thresholds, the corner's
-    conditions."""
+    conditions, with its bias levels and CML input swing in the comment."""
     v, t = corner["vdd"], corner["temp"]
+    params = corner.get("params") or {}
+    missing = [k for k in ("vtail", "vbias", "swing") if type(params.get(k)) not in (int, float)]
+    if missing:
+        raise EvError(f"corner {corner.get('name')} gives no number for {', '.join(missing)} in "
+                      f"its params, which the Liberty header states")
+    vtail, vbias, swing = (_level(params[k]) for k in ("vtail", "vbias", "swing"))
     return [
         f"library ({name}) {{",
         '  comment : "evencurrent current-mode cells, characterised by python -m '
-        'evencurrent.char on the netlists of signoff extract";',
+        'evencurrent.char on the netlists of signoff extract, with VTAIL at '
+        f'{vtail} V, VBIAS at {vbias} V and CML inputs that swing {swing} V single-ended";',
         "  delay_model : table_lookup;", "  capacitive_load_unit (1,pf);",
         '  current_unit : "1uA";', '  leakage_power_unit : "1pW";',
         '  pulling_resistance_unit : "1kohm";', '  time_unit : "1ns";', '  voltage_unit : "1V";',
