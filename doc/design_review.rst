@@ -14,7 +14,8 @@ own, so the terminated net swings half of what the driver swings unterminated.
 
 Fix: a driver for terminated nets, ``ev_cml_drv_x1``: two tail fingers (twice the x1 current)
 into the x1 load. With a 1 um pair, an x1 input swing no longer steered the doubled current fully
-at ss, so its pair is 1.5 um wide. The case stays as the project rows ``term_swing_min`` (at
+at ss, so its pair was made 1.5 um wide, and then 1.88 um, so that the terminated net swings as
+an x1 stage does at every corner (fourth review, F1 below). The case stays as the project rows ``term_swing_min`` (at
 least 0.30 V) and ``term_swing_max`` (at most 0.60 V) in ``signoff/evencurrent.toml``, on bench
 ``benches/term_swing.sp``; the demonstrator must use this driver before ev_term
 (``doc/spec.md``).
@@ -37,6 +38,8 @@ two tail fingers, 1 um pair (``term_swing_pair1``)  0.362 V   0.281 V
 ev_cml_drv_x1, 1.5 um pair (``term_swing``)         0.381 V   0.317 V
 ev_cml_inv_x1 unterminated (``swing``)              0.387 V   0.330 V
 ==================================================  ========  ========
+
+With the 1.88 um pair, at commit e4579b0, ``term_swing`` reads 0.388 V at tt and 0.330 V at ss.
 
 Case 2: the bias rows can pass when ev_bias_rep never starts
 ------------------------------------------------------------
@@ -135,3 +138,55 @@ T5: the axes' spacing and CI time with a third corner
     transition a library output gives lies inside the axes it drives
     (``::test_coverage_takes_the_slowest_cml_output_in_either_order``); CI's time with three
     corners in ``doc/ci.md`` (14 min 18 s on 2 cores).
+
+Fourth review: input swing and edge
+===================================
+
+A fourth reading of the plan found that one CML input swing served every corner, and that the
+characteriser could not take it from the corners. The cases below are those that the
+characterisation at the corners' swing covers; each has the test or run of this project that
+covers it, or the ``signoff/pending`` row that holds it. Figures in a finding were reported by the
+review; the cover's figures were measured here.
+
+F1: one swing fits x1 into x1 only
+    Finding: at ss, ev_cml_drv_x1's terminated net settles at 0.317 V, 15 mV under the corner's
+    swing of 0.332 V, and ev_cmos2cml_x1's output at 0.346 V, 14 mV over, so ev_cml2cmos_x1's
+    Liberty and the first stage of every chain are characterised at a swing they never see.
+
+    Cover: the project rows ``cmos2cml_swing_match`` (bench ``swing``) and ``term_swing_match``
+    (bench ``term_swing``) hold both outputs within 5 mV of ``swing`` at every corner. They are
+    met, at -0.99 to +1.96 mV and -0.02 to +1.10 mV (commit e4579b0, ``signoff sim
+    signoff/evencurrent.toml swing term_swing``), by a second CML stage in ev_cmos2cml_x1 and a
+    1.88 um pair in ev_cml_drv_x1 (``doc/spec.md``, section "One CML level").
+
+F2: levels without params
+    Finding: ``python -m evencurrent.char`` stopped on ``"vdd - swing"``, because it evaluated
+    levels with vdd alone.
+
+    Cover: levels are evaluated with the corner's params
+    (``tests/test_char.py::test_cml_inputs_swing_by_the_corners_own_swing`` at ss and ff,
+    ``::test_level_naming_an_unknown_param_fails``); every CML input of the configuration takes
+    ``["vdd - swing", "vdd"]``, and signoff's liberty, arcs and logic pass at tt, ss and ff.
+
+F3: one edge shape for every pin
+    Finding: the straight ramp, or one ``[models] waveform`` for every pin and corner, is not the
+    edge that a library cell or a kit cell gives.
+
+    Cover: not built (``plan:view:driver_waveform``). Every input is still driven by a straight
+    ramp between its levels.
+
+F4: the dynamic cells' own levels
+    Finding: a dynamic cell's outputs precharge to VDD and discharge one side, so their low level
+    is not an x1's, and the inputs they drive would be characterised wrongly at ``swing``.
+
+    Cover: not built (``plan:char:dynamic_levels``). The rule covers the inputs that static CML
+    outputs drive; the dynamic cells get their own level and row when they are drawn.
+
+F5: the band against the 5% budget
+    Finding: a band of 10 mV is about 3% of a delay at ss, on top of the 5% that signoff's arcs
+    check allows.
+
+    Cover: the rows' band is 5 mV. Measured on ev_cml_inv_x1 at ss with its inputs 5 mV over and
+    under ``swing`` (``python tests/cases/swing_band/band.py``, commit e4579b0): its tables move by
+    0.33% on average over 224 entries and by at most 1.9%, at a 500 ps input edge, and signoff's
+    arcs figures by at most 1.0%.

@@ -14,7 +14,7 @@ EXTRACTED = os.path.join("build", "extracted")
 
 # Input slew axes (ns), uneven, by the kind of input. Each ends past every transition that a
 # library output of its kind gives anywhere in its own tables (ev_cml_drv_x1 at a 0.5 ns input
-# and 40 fF gives 0.465 ns at ss), so a chain of library cells never leaves the axes; a CMOS
+# and 40 fF gives 0.482 ns at ss), so a chain of library cells never leaves the axes; a CMOS
 # axis starts under the kit's inv_1 at ff (12 to 14 ps).
 SLEWS_CML = (0.016, 0.03, 0.06, 0.1, 0.2, 0.3, 0.5)
 SLEWS_CMOS = (0.008, 0.045, 0.13, 0.25, 0.5)

@@ -7,7 +7,7 @@ which tried the project as a new user would, follows in its own table.
 
 | id | finding | covered by | status |
 |---|---|---|---|
-| R1 | the block flow inserts kit cells into ev_site rows | `block/config.mk` (DONT_BUFFER_PORTS, SKIP_INCREMENTAL_REPAIR, SKIP_CTS_REPAIR_TIMING, SKIP_ANTENNA_REPAIR, SKIP_ANTENNA_REPAIR_POST_DRT, DONT_USE_CELLS sg13g2_*) and hooks that skip repair_design and the clock tree; `tests/test_block.py` fails a block or netlist with a kit cell and passes the final DEF of `make block` (94 instances, all ev_) | covered |
+| R1 | the block flow inserts kit cells into ev_site rows | `block/config.mk` (DONT_BUFFER_PORTS, SKIP_INCREMENTAL_REPAIR, SKIP_CTS_REPAIR_TIMING, SKIP_ANTENNA_REPAIR, SKIP_ANTENNA_REPAIR_POST_DRT, DONT_USE_CELLS sg13g2_*) and hooks that skip repair_design and the clock tree; `tests/test_block.py` fails a block or netlist with a kit cell and passes the final DEF of `make block` (87 instances at commit e4579b0, all ev_) | covered |
 | R2 | built views overwrote the committed ones | `tests/test_library.py::test_views_leave_the_committed_folders_untouched` (`make views` writes build/views only); signoff's `[[rebuilt]]` compares lef/, verilog/, spice/ with build/views/ | covered |
 | R3 | parallel characterisation clobbered shared files | each `python -m evencurrent.char` job writes only build/char/CELL/CORNER/, and one serial merge writes build/views/lib/ and build/views/verilog/ through temporary files (`evencurrent/char/merge.py`); `tests/test_char.py::test_failed_ngspice_run_leaves_no_piece`, `::test_merge_names_the_missing_pieces` | covered |
 | R4 | taps and fills carried bias pins with no net, and fill went in after routing | ev_tap and ev_fill carry both bias tracks (`tests/test_row_tap.py::test_fill_and_tap_keep_every_band_in_one_piece`); `block/pdn.tcl` connects VTAIL and VBIAS of every instance, taps and fills included, as special nets (`tests/test_block.py`); `block/fill.tcl` places ev_fill after detailed placement | covered |
@@ -80,8 +80,8 @@ What the characteriser had to show, and the test or run that shows it.
 | liberty and arcs pass for every logic cell at tt, ss and ff | signoff's `liberty` and `arcs` in `make test` | covered |
 | lib/ committed and compared | `[[rebuilt]]` of lib/*.lib | covered |
 | energy by the Liberty convention; report_power at two activities | `tests/test_char_second_look.py::test_report_power_of_a_cml_chain_is_its_tail_currents` (totals 0.4% apart, within 0.2% of four tail currents times VDD from a second simulation) | covered |
-| one CML and one CMOS energy entry against a hand calculation within 30% | `::test_cml_output_energy_is_half_a_full_rail_cv2` (-7.32 and -7.01 fJ against -7.20 fJ), `::test_cmos_output_energy_grows_by_cv2_with_its_load` (56.4 fJ against 56.2 fJ) | covered |
-| one delay against the swing bench's | `tests/test_bench_second_look.py::test_liberty_delay_is_the_swing_benchs_stage_delay` (46.1 ps against 48.0 ps, Liberty of commit af70f96) | covered |
+| one CML and one CMOS energy entry against a hand calculation within 30% | `::test_cml_output_energy_is_half_a_full_rail_cv2` (-7.31 and -7.06 fJ against -7.20 fJ at commit e4579b0), `::test_cmos_output_energy_grows_by_cv2_with_its_load` (20.14 fJ against 20.16 fJ from 1 to 15 fF at commit e4579b0) | covered |
+| one delay against the swing bench's | `tests/test_bench_second_look.py::test_liberty_delay_is_the_swing_benchs_stage_delay` (46.5 ps against 48.0 ps, Liberty of commit e4579b0) | covered |
 | parsers, grid, garbled and truncated logs, missing netlist, bad cell or corner, leakage states in both orders | `tests/test_char.py` | covered |
 | the fixtures' bias from the locked corners' `vtail` and `vbias` | `tests/test_char.py::test_bias_pins_take_each_corners_params` | covered |
 
@@ -128,7 +128,7 @@ The review's own cases (T1 to T5) are in `doc/design_review.rst`.
 |---|---|---|
 | the fixtures on the corners' `vtail` and `vbias`; no fixed 0.74 V | every logic cell's `bias = {VTAIL = "vtail", VBIAS = "vbias"}` in `signoff/evencurrent.toml`; `tests/test_char.py::test_bias_pins_take_each_corners_params`, `::test_open_bias_pin_gets_a_resistor_and_no_source`, `::test_levels_are_arithmetic_on_vdd_and_the_params`, `::test_bad_level_fails_naming_what_is_valid` | covered |
 | bench bias prints `vtail_error_mv`; row bias_vtail_match | `tests/test_bench_measures.py::test_bias_vtail_error_is_the_regulated_level_less_the_param` (a level 7 mV under and 3 mV over the param); -0.19, -0.40 and -0.25 mV at tt, ss and ff (`signoff sim signoff/evencurrent.toml bias`) | met |
-| row vtail_ripple | bench `swing`: 6.67, 6.40 and 7.08 mV | met |
+| row vtail_ripple | bench `swing`: 6.67, 6.40 and 7.08 mV (commit 2ec625d); 6.52, 6.20 and 7.02 mV with the two-stage ev_cmos2cml_x1 (commit e4579b0) | met |
 | three corners: liberty, arcs and logic at tt, ss and ff; `lib/evencurrent_ff.lib`; the table's ff rows | `signoff run signoff/evencurrent.toml` in `make test`; `[[rebuilt]]` of lib/ and tables/; `tests/test_char.py::test_corners_merged_in_either_order_give_the_same_files` | covered |
 | slew axes past every transition a library cell gives an input, uneven, a CMOS axis from 8 ps | `evencurrent/char/config.py`; the merge's own check, `tests/test_char.py::test_coverage_takes_the_slowest_cml_output_in_either_order`, `::test_coverage_holds_a_cmos_output_to_the_cmos_axis`, `::test_built_tables_stay_inside_their_axes`; `::test_the_axes_in_use_are_uneven_and_reach_the_slowest_line` | covered |
 | a point between grid points of every arc against ngspice within 5% | the characteriser's run at `config.between_point`; `tests/test_char.py::test_between_check_holds_tables_to_5_percent` (4.9% and 5.1% either way), `::test_between_check_takes_2_ps_for_short_delays`, `::test_between_check_without_its_run_fails`; 0.2 to 3.5% on the built cells (`doc/spec.md`) | covered |
@@ -140,3 +140,27 @@ The review's own cases (T1 to T5) are in `doc/design_review.rst`.
 | density: a fill step that fits the row bands, the kit's density deck as an own check | `block/metal_fill.json`, `block/metal_fill.tcl`, `python -m evencurrent.check.density` (`make density`); `tests/test_block.py::test_density_of_the_final_block` and the report cases | metal rules met; AFil.g and GFil.g listed (`miss:block:density`) |
 | the plan's third review in `doc/design_review.rst` | section "Third review" there | covered |
 | figures re-measured with their runs | `doc/spec.md`, `tables/`, `lib/` | covered |
+
+## Fourth review
+
+The specification's fourth change: every CML input that a static CML output drives is
+characterised at the corner's own swing, and every static CML output gives that swing. Each
+item, and the test or run that covers it. The review's own cases (F1 to F5) are in
+`doc/design_review.rst`. "Shown" means the mistake was planted in a scratch copy of the project,
+the named tests were run there and failed, and the copy was thrown away.
+
+| item | covered by | status |
+|---|---|---|
+| the lock again: the corners' `swing`, row swing_level_match | `signoff lock`; bench `swing` prints `swing_error_mv` (`tests/test_bench_measures.py::test_swing_error_is_stage_3s_mean_swing_less_the_param`, cases 5.1 mV either side of the mean of four unequal edges); -0.27, -0.11 and +0.50 mV at tt, ss and ff (commit e4579b0) | met |
+| levels evaluated with the corner's params | `evencurrent/char/config.py` (`input_levels` takes the corner); `tests/test_char.py::test_cml_inputs_swing_by_the_corners_own_swing` (ss and ff, in the grid's ramps, the bias step's held state and the table's square wave; tt's swing there fails it), `::test_level_naming_an_unknown_param_fails`, `::test_input_capacitance_is_charge_over_the_pins_swing` at each corner | covered |
+| the sensitivity to the swing | `python tests/cases/swing_band/band.py`: ev_cml_inv_x1 at ss with the swing 5 mV up and down, the tables move by 0.33% on average and at most 1.9%, signoff's arcs figures by at most 1.0% (`doc/spec.md`, section "One CML level") | measured |
+| one level for the library | rows cmos2cml_swing_match (bench `swing`) and term_swing_match (bench `term_swing`) in `signoff/evencurrent.toml`, met at every corner by a two-stage ev_cmos2cml_x1 and a 1.88 um pair in ev_cml_drv_x1 (`doc/spec.md`, section "One CML level"); `tests/test_bench_measures.py::test_converter_swing_error_is_its_own_outputs_mean_swing` (unequal edges in both orders), `::test_swing_error_without_the_converters_output_fails`, `::test_term_swing_takes_the_least_and_the_greatest_of_four_edges` (its error just past -5 mV) | met |
+| characterised again at tt, ss and ff | `make`; signoff's liberty (112 items), arcs (198) and logic (47) pass at three corners with the levels at the corners' swing (`signoff run signoff/evencurrent.toml`, commit e4579b0) | covered |
+| leakage at each corner's VDD | `tests/test_char.py::test_logic_cell_leakage_is_its_tail_current_times_the_corners_vdd` and `::test_static_cell_leakage_is_its_current_times_the_corners_vdd` at ss and ff (50 uA times VDD within 2%). Shown: `vdd = 1.2` in `characterise` and in the static run's measure fails all four (60.0 against 54.0 and 66.0 uW) | covered |
+| the check between grid points, each edge and output its own | `::test_between_check_takes_each_edge_and_output_its_own` (Y 40/60 ps, Y_N 50/70 ps, unequal slews), `::test_between_check_fails_tables_of_the_other_edge_or_output`. Shown: the rise figure taken for both edges, and Y read for both outputs, each fails | covered |
+| the between run's load and slew in their units | `::test_deck_runs_each_grid_point_and_the_between_point_at_its_slew_and_load` at each corner, every logic cell, in ps and fF. Shown: the between load scaled by 1e-15 (0.0045 against 4.5 fF) and the grid slew by 1e-12 each fail | covered |
+| the coverage check on fall transitions | `::test_coverage_takes_a_fall_transition_past_the_axis` (a picosecond either side of the axis end, CML and CMOS). Shown: rise_transition read alone fails all three cases | covered |
+| every arc and figure between grid points in the built pieces | `::test_built_tables_stay_inside_their_axes` asks for each arc's four figures once, finite, positive and within the bound. Shown: one figure dropped from the between list fails | covered |
+| each side of the whole-node hand estimate on its own | `tests/test_bench_second_look.py::test_step_driven_delay_of_each_output_is_0p69_rc_of_its_own_node` (Y 38.9 against 39.5 ps, Y_N 44.8 against 45.5 ps at commit e4579b0). Shown: half of Y's next-input part moved to Y_N's, which leaves the mean unchanged and passes the mean's test, fails it (38.9 against 31.2 ps) | covered |
+| names of figures | `doc/spec.md`, section "Delay figures"; the measured table's text and headings name the run of each column, the Verilog views' comment and the Liberty headers are written from the same constants as their figures (`tests/test_figure_names.py`) | covered |
+| review tables | `doc/design_review.rst`, section "Fourth review"; this section | covered |

@@ -34,16 +34,21 @@ the converters' CMOS sides. Names: `ev_FUNCTION_xDRIVE`.
 
 ## Corners
 
-| corner | process | vdd (V) | temp (C) | res, cap | vtail, vbias (V) |
-|---|---|---|---|---|---|
-| tt | tt | 1.20 | 25 | typical | 0.680, 0.339 |
-| ss | ss | 1.08 | 125 | wcs | 0.735, 0.240 |
-| ff | ff | 1.32 | -40 | bcs | 0.640, 0.478 |
+| corner | process | vdd (V) | temp (C) | res, cap | vtail, vbias (V) | swing (V) |
+|---|---|---|---|---|---|---|
+| tt | tt | 1.20 | 25 | typical | 0.680, 0.339 | 0.391 |
+| ss | ss | 1.08 | 125 | wcs | 0.735, 0.240 | 0.332 |
+| ff | ff | 1.32 | -40 | bcs | 0.640, 0.478 | 0.439 |
 
 `vtail` and `vbias` are the levels that ev_bias_rep gives at each corner on its extracted
 netlist. Every cell is characterised, and judged by signoff's logic, liberty and arcs checks, with
 its VTAIL and VBIAS held at these levels, so that the Liberty files describe the cells as a block
 biases them. Row `bias_vtail_match` holds ev_bias_rep to them.
+
+`swing` is the settled single-ended swing of an x1 stage driven by an x1 stage on ev_bias_rep.
+Every CML input that a static CML output drives is characterised and judged between VDD less
+that swing and VDD (section "One CML level"). Each Liberty file states its corner's VTAIL,
+VBIAS and swing in its header comment.
 
 ## Rows
 
@@ -61,8 +66,9 @@ biases them. Row `bias_vtail_match` holds ev_bias_rep to them.
 | chain_ripple | chain.cml_ipp_pct | <= 20 % | demonstrator, CML section: supply-current peak-to-peak over mean, worst activity |
 | bias_vtail_match | bias.vtail_error_mv | -5 to 5 mV | ev_bias_rep's regulated VTAIL less the corner's `vtail` |
 | vtail_ripple | swing.vtail_pp_mv | <= 10 mV | the swing chain, converters included: peak-to-peak ripple of the shared VTAIL |
+| swing_level_match | swing.swing_error_mv | -5 to 5 mV | the swing chain: stage 3's settled single-ended swing (mean of Y and Y_N, both edges) less the corner's `swing` |
 | toggle_stretch | toggle.f_max_ghz | >= 3.0 GHz | stretch, tt only; gates nothing |
-| delay_stretch | swing.delay_ps | <= 35 ps | stretch, tt only: delay a stage at fan-out one |
+| delay_stretch | swing.delay_ps | <= 35 ps | stretch, tt only: the stage delay in a chain (section "Delay figures") |
 
 ## Project rows (signoff/evencurrent.toml)
 
@@ -76,6 +82,47 @@ biases them. Row `bias_vtail_match` holds ev_bias_rep to them.
 | c2c_equal | c2c_offset.y_equal_v | <= 0.1 V | ev_cml2cmos_x1 with A = A_N = VDD: Y, each of 30 mismatch samples at tt (second design review, case 4) |
 | c2c_offset | c2c_offset.offset_mv | <= 150 mV | ev_cml2cmos_x1 with A = VDD: how far A_N must fall for Y to rise, each of 30 mismatch samples at tt |
 | c2c_equal_corners, c2c_offset_corners | the same | the same | without mismatch, at tt, ss and ff |
+| cmos2cml_swing_match | swing.cmos2cml_swing_error_mv | -5 to 5 mV | the swing chain: ev_cmos2cml_x1's settled single-ended swing (mean of Y and Y_N, both edges) less the corner's `swing` |
+| term_swing_match | term_swing.swing_error_mv | -5 to 5 mV | the terminated net that ev_cml_drv_x1 drives: its settled single-ended swing less the corner's `swing` |
+
+## One CML level
+
+A CML input in a block is driven by a static CML output: an x1 stage, ev_cml_drv_x1 on its
+terminated net, or ev_cmos2cml_x1. The Liberty files describe each CML input at one swing a
+corner, the corner's `swing`, so every static CML output must give that swing. Three rows hold
+them to it within 5 mV: `swing_level_match` (an x1 stage in a chain), `cmos2cml_swing_match` and
+`term_swing_match`. Bench `swing` prints `swing_error_mv` and `cmos2cml_swing_error_mv`, bench
+`term_swing` its own `swing_error_mv`. At commit e4579b0 (`signoff sim signoff/evencurrent.toml
+swing term_swing`):
+
+| output | tt | ss | ff |
+|---|---|---|---|
+| x1 stage in the chain (stage 3), against `swing` | -0.27 mV | -0.11 mV | +0.50 mV |
+| ev_cmos2cml_x1 | -0.99 mV | +1.96 mV | +0.20 mV |
+| ev_cml_drv_x1 on its terminated net | +0.39 mV | -0.02 mV | +1.10 mV |
+
+Two cells were changed to give the swing. A CMOS drive steers a pair's whole tail current, which
+an x1 input swing does not at ss, so a single CML stage behind CMOS inverters swung 14.0 mV over
+`swing` at ss. ev_cmos2cml_x1 therefore drives a second CML stage, an x1 stage driven at
+CML levels, and its first stage's loads are 5.3 um long against the x1's 5.5 um to centre the
+output on the x1 swing. ev_cml_drv_x1 carries twice the x1 tail current, and its former 1.5 um
+pair steered that current less fully than the x1 pair steers its own, so the terminated net swung
+6.1 mV under `swing` at tt and 13.3 mV under at ss. Its pair is now 1.88 um wide, near twice
+the x1 pair. Both earlier figures are those of the cells of commit 582d790 in the benches of
+commit e4579b0.
+
+How much a 5 mV error in the input swing moves the tables was measured on ev_cml_inv_x1 at ss
+with `python tests/cases/swing_band/band.py` (commit e4579b0). It characterises the cell again
+with its inputs swinging 5 mV more and 5 mV less than `swing`, and runs signoff's arcs check with
+those levels against the Liberty of `swing`.
+
+| input swing | tables against the Liberty, mean over 224 entries | largest | signoff's arcs check, 8 figures |
+|---|---|---|---|
+| `swing` + 5 mV | 0.33% | -1.88% (A to Y rise delay at 500 ps, 1 fF) | at most 0.49% |
+| `swing` - 5 mV | 0.32% | +1.85% (the same entry) | at most 1.02% |
+
+The band of 5 mV therefore costs at most about 2% of a delay, at the slowest input edges, and
+under 1% at the grid points that signoff's arcs check picks.
 
 ## Listed misses
 
@@ -106,7 +153,10 @@ Driven by an ideal 1 ps step of the chain's swing, the stage's delay is 41.9 ps,
 slowly and the pair is still steering after the input's crossing. That is 0.78 R C, less than
 the R C that a chain of linear poles adds at each stage. The table and both delays are printed by
 `pytest -s tests/test_bench_second_look.py -k "step_driven or 0p69_rc or chain_rc"` (commit
-1dd8ae8). Meeting 35 ps needs R C about 27% smaller. The next
+1dd8ae8). Each output holds to its own node on its own, so that errors on the two sides cannot
+cancel in the mean: driven by the same step, Y crosses its middle after 38.9 ps against 0.69 R C_Y
+of 39.5 ps, and Y_N after 44.8 ps against 45.5 ps (same command, commit e4579b0). Meeting 35 ps
+needs R C about 27% smaller. The next
 stage's input is the largest part, and Y_N carries 1.0 fF more than Y, 0.6 fF of it wiring and
 0.4 fF in the next stage's A_N input.
 
@@ -130,26 +180,29 @@ about 37% smaller.
 
 | cell | why | what |
 |---|---|---|
-| ev_cml_drv_x1 | ev_term in parallel with an x1 load halves an x1 driver's swing (`doc/design_review.rst`, case 1) | ev_cml_inv with two tail fingers (twice the x1 tail current), the x1 load and a 1.5 um pair; it drives nets that ev_term terminates |
+| ev_cml_drv_x1 | ev_term in parallel with an x1 load halves an x1 driver's swing (`doc/design_review.rst`, case 1) | ev_cml_inv with two tail fingers (twice the x1 tail current), the x1 load and a 1.88 um pair; it drives nets that ev_term terminates |
 
 ev_cml_drv_x1 must drive a terminated net. Unterminated, its outputs swing well past the x1
 swing and, at tt, past swing_max's 0.60 V. Swings of stage 3 of the swing chain with
 ev_cml_drv_x1 in place of the x1 inverter (run `drv_swing` of
-`tests/cases/second_review/second_review.toml`, made by `tests/cases/second_review/variants.py`):
+`tests/cases/second_review/second_review.toml`, made by `tests/cases/second_review/variants.py`;
+the least of Y and Y_N, commit e4579b0):
 
 | corner | ev_cml_drv_x1 unterminated | ev_cml_inv_x1 (bench swing) |
 |---|---|---|
-| tt | 0.699 V | 0.387 V |
-| ss | 0.578 V | 0.330 V |
+| tt | 0.711 V | 0.387 V |
+| ss | 0.599 V | 0.330 V |
+| ff | 0.777 V | 0.435 V |
 
 ## Converters
 
 A CML chain begins with ev_cmos2cml_x1 and ends with ev_cml2cmos_x1, as bench `swing` does.
-Both draw the x1 tail current from VTAIL.
+ev_cml2cmos_x1 draws the x1 tail current from VTAIL, ev_cmos2cml_x1 twice that, one for each of
+its CML stages.
 
 | cell | pins | function | circuit | size |
 |---|---|---|---|---|
-| ev_cmos2cml_x1 | A (CMOS); Y, Y_N (CML) | Y = A, Y_N = !A | two CMOS inverters (NMOS 0.5 um, PMOS 0.74 um, 0.13 um long) drive the pair of the x1 CML stage, which the x1 inverter's own code draws | 10 sites, 9.60 x 7.56 um |
+| ev_cmos2cml_x1 | A (CMOS); Y, Y_N (CML) | Y = A, Y_N = !A | two CMOS inverters (NMOS 0.5 um, PMOS 0.74 um, 0.13 um long) drive the pair of a first CML stage (the x1 circuit with 5.3 um load segments), whose outputs drive an x1 CML stage; the x1 inverter's own code draws both stages | 17 sites, 16.32 x 7.56 um |
 | ev_cml2cmos_x1 | A, A_N (CML); Y (CMOS) | Y = A | an NMOS pair (1 and 1.3 um, 0.13 um long) with its tail on VTAIL and a PMOS mirror; a PMOS gain stage (3 um in two fingers) loaded by an NMOS on VTAIL; an inverter (NMOS 1 um, PMOS 1.5 um) | 9 sites, 8.64 x 7.56 um |
 
 A precharged dynamic cell drives A = A_N = VDD. The A_N device of ev_cml2cmos_x1 is 1.3 times
@@ -166,8 +219,8 @@ The least sample, 39.8 mV, lies 2.6 sigma above zero. The offset stays well unde
 input swing of 0.30 V, so an input that swings 0.30 V still switches Y.
 
 The converters' full-swing nodes couple into VTAIL through the gate capacitance of their VTAIL
-devices. In bench `swing`, with two converters, VTAIL ripples by 6.7 mV at tt, 6.4 mV at ss and
-7.1 mV at ff (figure `vtail_pp_mv`, row `vtail_ripple`: at most 10 mV; commit 2ec625d, `signoff
+devices. In bench `swing`, with two converters, VTAIL ripples by 6.5 mV at tt, 6.2 mV at ss and
+7.0 mV at ff (figure `vtail_pp_mv`, row `vtail_ripple`: at most 10 mV; commit e4579b0, `signoff
 sim signoff/evencurrent.toml swing`). More converters switching in phase on one ev_bias_rep
 ripple it more; how many one ev_bias_rep serves is not stated yet (`plan:bench:kick` in
 `signoff/pending`).
@@ -206,13 +259,13 @@ cell is placed. VTAIL and VBIAS are special nets of the power grid, as VDD and V
 stripes on every row's tracks and Metal4 straps join the rows, and every instance's VTAIL and
 VBIAS pins are connected to them.
 
-Run `make block` at commit af70f96 (a machine with 8 cores; 84 s for the flow):
+Run `make block` at commit e4579b0 (a machine with 8 cores; 23 s for the flow):
 
 | figure | value |
 |---|---|
 | die | 52.8 x 45.36 um; core 43.2 x 30.24 um, 4 rows of ev_site |
-| instances | 94: 9 of the netlist, 6 ev_tap, 79 ev_fill; no kit cell |
-| utilisation | 56% before fill cells (733 of 1306 um2) |
+| instances | 87: 9 of the netlist, 6 ev_tap, 72 ev_fill; no kit cell |
+| utilisation | 60% before fill cells (784 of 1306 um2) |
 | router | no violation; no antenna violation |
 | signoff `routed` | 10 of 10 items, DRC (with the kit's fill rules) and LVS clean (timing, antennas and density are not in that check) |
 
@@ -236,15 +289,17 @@ transition (what the kit's sg13g2_buf_1 gives on this net at tt, 26 to 33 ps) an
 4 fF load. `block/check_block.py timing`, the last step of `make block`, runs OpenSTA on the
 routed netlist with its SPEF and fails on a max-slew or max-capacitance violation and on any pin
 timed past either end of its tables' axes. At tt, ss and ff
-(`pytest -s tests/test_block.py -k within_the_axes`) there is no violation, and every pin lies
-inside its axes: the slews run from 30.4 ps (input_converter/A) to 156.3 ps (driver/A_N at ss),
-the loads from 3.2 fF (stage2/Y at ss) to 13.1 fF (driver's outputs at ff).
+(`pytest -s tests/test_block.py -k within_the_axes`, commit e4579b0) there is no violation, and
+every pin lies inside its axes: the slews run from 30.1 ps (input_converter/A) to 201.6 ps
+(driver/A_N at ss), the loads from 3.1 fF (stage3/Y at ss) to 12.0 fF (driver/Y_N at ff).
 
 OpenSTA's delays and slews of the terminated line (driver/A and A_N to output_converter/A and
 A_N) are compared with ngspice of the same extracted line, its wire from the SPEF, at tt and ss
-(`pytest -s tests/test_block_line.py`): 10 of 16 figures agree within 5%, and the line as
-OpenSTA models it agrees within 5% in 14 of 16. The rest are listed misses
-(`miss:test:line_sta`, `miss:test:line_table_slew`).
+(`pytest -s tests/test_block_line.py`, commit e4579b0): 10 of 16 figures agree within 5%, and
+the line as OpenSTA models it agrees within 5% in 14 of 16. The rest are listed misses
+(`miss:test:line_sta`, `miss:test:line_table_slew`, `miss:test:line_model_delay`). The worst is
+driver/A_N's falling delay, 16% long in OpenSTA, which takes A_N's slew alone where the pair
+moves on the difference of A and A_N.
 
 `make block` fills every metal. ORFS's density_fill fills Metal1 to Metal5 in the core with the
 rules of `block/metal_fill.json`. A hook, `block/metal_fill.tcl`, fills each margin strip around
@@ -254,10 +309,10 @@ is in the ODB, so the final DEF and GDS hold the same shapes. Metal3's first sha
 fits between a row's bias tracks, and each metal's fill spacing is chosen so that it lands near
 50%. `make density` runs the kit's density deck on the final GDS and prints every rule with its
 measured density; it exits 1 while a rule fails. Run `make block` and `make density` at commit
-af70f96 (8 cores; the fill takes under 1 s and the check 6 s): Metal1 to Metal5 reach 48.95,
-48.62, 46.78, 50.14 and 49.31%, and TopMetal1 and TopMetal2 43.84 and 42.80%, against 6.82,
-2.07, 3.58, 8.36, 0, 0 and 0% before the fill. AFil.g (Activ 2.74%, at least 35%) and GFil.g
-(GatPoly 2.88%, at least 15%) still fail, because metal fill cannot give front-end density; the
+e4579b0 (8 cores): Metal1 to Metal5 reach 48.61, 48.88, 47.82, 48.35 and 49.31%, and TopMetal1
+and TopMetal2 43.84 and 42.80%. Without the fill they stood at 6.82, 2.07, 3.58, 8.36, 0, 0 and
+0% (commit af70f96). AFil.g (Activ 2.88%, at least 35%) and GFil.g (GatPoly 3.05%, at least
+15%) still fail, because metal fill cannot give front-end density; the
 chip's own fill step adds it with the kit's filler cells (`miss:block:density`). AFil.g2,
 AFil.g3 and M1Fil.h to M5Fil.k judge 800 x 800 um windows, and the deck reports no window on a
 chip smaller than one, so these rules pass here at any density: before the fill, Metal5 at 0%
@@ -276,6 +331,7 @@ that `signoff extract` writes, with the cell's signoff fixture, levels and bias 
 | slew axis of a CML input | 16, 30, 60, 100, 200, 300 and 500 ps (20 to 80%) |
 | slew axis of a CMOS input | 8, 45, 130, 250 and 500 ps |
 | load axis | 1, 3, 6 and 10 fF; 1, 3, 6, 15 and 40 fF for ev_cml2cmos_x1 and ev_cml_drv_x1; on every output at once |
+| input levels | a CML input from VDD less the corner's `swing` to VDD, a CMOS input from 0 to VDD |
 | input | a straight ramp between the pin's levels; the complement of a pair moves opposite at the same time |
 | delay, transition | from the input's 50% to the output's 50%, and the output's 20 to 80%, of each edge's own settled swing |
 | check between grid points | one more transient in the middle of each axis's middle interval (80 ps and 4.5 fF for a CML input, 87.5 ps and 4.5 fF for a CMOS one): every arc's delays and transitions, interpolated from the tables as STA does, must lie within 5% (or 2 ps, where that is more) of it, or the run fails |
@@ -290,8 +346,8 @@ dense run of the logic cells over 17 slews and 10 loads, which the project does 
 holds them is the check between grid points above and signoff's arcs check, which compares the
 tables with ngspice at grid points and at the bends it finds. Each
 input's axis ends past every transition that a library output of its kind gives anywhere in its
-own tables: ev_cml_drv_x1 at a 0.5 ns input and 40 fF reaches 0.465 ns at ss, and a chain of
-library cells therefore never leaves the axes. A CMOS input's axis starts under the 12 to 14 ps
+own tables: ev_cml_drv_x1 at a 0.5 ns input and 40 fF reaches 0.482 ns at ss (commit e4579b0),
+and a chain of library cells therefore never leaves the axes. A CMOS input's axis starts under the 12 to 14 ps
 that the kit's inv_1 gives at ff. Each input pin carries `max_transition` at its axis' end, and
 each output `max_capacitance` at its load axis' end, so that a flow reports a net that leaves them.
 
@@ -309,29 +365,29 @@ second driver of the net.
 
 The energy is negative for a CML output. A flow's power report adds C VDD^2 / 2 to each net at each
 toggle, and this figure cancels it, so the report gives the tail currents' constant power at any
-activity. OpenSTA's `report_power` of four ev_cml_inv_x1 in a chain gives 278.0 uW at an input
-activity of 0.1 and 277.0 uW at 1.0, against four tail currents times VDD
-(`pytest -s tests/test_char_second_look.py -k report_power`).
+activity. OpenSTA's `report_power` of four ev_cml_inv_x1 in a chain gives 215.0 uW at an input
+activity of 0.1 and 214.0 uW at 1.0, against four tail currents times VDD
+(`pytest -s tests/test_char_second_look.py -k report_power`, commit e4579b0).
 
-Figures at commit af70f96 (`make`, then read from build/char/CELL/CORNER/piece.json): delay at
+Figures at commit e4579b0 (`make`, then read from build/char/CELL/CORNER/piece.json): delay at
 the specify point (30 ps and 3 fF for a CML input, 45 ps and 3 fF for a CMOS one), rising and
 falling output, ps; input capacitance, fF; leakage, uW; the largest difference between the tables
 and ngspice at the check between grid points.
 
 | cell | corner | delay | input capacitance | leakage | between grid points |
 |---|---|---|---|---|---|
-| ev_cml_inv_x1 | tt | A to Y 41.1/37.4, A_N to Y_N 45.2/41.6 | A 2.67, A_N 3.10 | 53.7 | 1.1% |
-| ev_cml_inv_x1 | ss | A to Y 45.5/42.7, A_N to Y_N 50.3/47.5 | A 2.55, A_N 2.95 | 38.2 | 1.0% |
-| ev_cml_inv_x1 | ff | A to Y 37.2/33.8, A_N to Y_N 40.8/37.4 | A 2.82, A_N 3.28 | 73.6 | 1.4% |
-| ev_cmos2cml_x1 | tt | A to Y 77.2/104.6, A to Y_N 120.1/110.8 | A 2.66 | 53.7 | 1.2% |
-| ev_cmos2cml_x1 | ss | A to Y 93.4/143.6, A to Y_N 158.9/161.1 | A 2.58 | 38.2 | 0.9% |
-| ev_cmos2cml_x1 | ff | A to Y 66.3/80.6, A to Y_N 94.7/82.2 | A 2.74 | 73.6 | 1.4% |
-| ev_cml2cmos_x1 | tt | A to Y 196.9/172.2 | A 1.55, A_N 4.43 | 77.5 | 0.2% |
-| ev_cml2cmos_x1 | ss | A to Y 244.0/226.3 | A 1.60, A_N 4.07 | 50.3 | 0.2% |
-| ev_cml2cmos_x1 | ff | A to Y 164.7/134.8 | A 1.53, A_N 4.69 | 111.1 | 0.3% |
-| ev_cml_drv_x1 | tt | A to Y 24.2/23.2, A_N to Y_N 26.4/25.0 | A 3.51, A_N 3.95 | 106.6 | 2.9% |
-| ev_cml_drv_x1 | ss | A to Y 26.3/26.6, A_N to Y_N 28.8/28.5 | A 3.31, A_N 3.72 | 74.7 | 3.5% |
-| ev_cml_drv_x1 | ff | A to Y 22.1/21.2, A_N to Y_N 24.1/22.8 | A 3.72, A_N 4.20 | 146.1 | 1.8% |
+| ev_cml_inv_x1 | tt | A to Y 41.1/37.5, A_N to Y_N 45.3/41.7 | A 2.69, A_N 3.12 | 53.7 | 1.1% |
+| ev_cml_inv_x1 | ss | A to Y 46.0/43.3, A_N to Y_N 50.5/47.9 | A 2.64, A_N 3.07 | 38.3 | 1.1% |
+| ev_cml_inv_x1 | ff | A to Y 37.0/33.3, A_N to Y_N 40.7/37.0 | A 2.75, A_N 3.19 | 73.6 | 1.5% |
+| ev_cmos2cml_x1 | tt | A to Y 148.6/161.9, A to Y_N 160.3/151.9 | A 2.66 | 107.5 | 0.7% |
+| ev_cmos2cml_x1 | ss | A to Y 194.8/210.3, A to Y_N 203.7/197.3 | A 2.58 | 76.5 | 0.5% |
+| ev_cmos2cml_x1 | ff | A to Y 120.2/132.1, A to Y_N 131.3/123.6 | A 2.74 | 147.1 | 1.0% |
+| ev_cml2cmos_x1 | tt | A to Y 196.8/172.2 | A 1.55, A_N 4.46 | 77.9 | 0.2% |
+| ev_cml2cmos_x1 | ss | A to Y 242.4/226.7 | A 1.59, A_N 4.32 | 53.1 | 0.2% |
+| ev_cml2cmos_x1 | ff | A to Y 165.1/134.6 | A 1.51, A_N 4.58 | 110.1 | 0.3% |
+| ev_cml_drv_x1 | tt | A to Y 25.5/24.0, A_N to Y_N 27.8/25.8 | A 4.15, A_N 4.60 | 107.7 | 3.2% |
+| ev_cml_drv_x1 | ss | A to Y 28.4/27.4, A_N to Y_N 31.1/29.5 | A 4.06, A_N 4.51 | 77.0 | 3.1% |
+| ev_cml_drv_x1 | ff | A to Y 22.7/21.6, A_N to Y_N 25.2/23.3 | A 4.27, A_N 4.72 | 147.3 | 2.1% |
 | ev_bias_rep | tt / ss / ff | | | 164.5 / 106.5 / 250.4 | |
 
 With VTAIL at ev_bias_rep's level an x1 cell draws 44.8 uA at tt, where the fixed 0.74 V source
@@ -341,7 +397,10 @@ which STA adds from ev_term's pins. The A_N input of ev_cml2cmos_x1 loads its ne
 much as A: its device is wider and its drain swings to the gain stage's input, so its gate-drain
 capacitance counts several times. The net that feeds A_N should be the one with margin. The
 converters are slow beside the CML inverter; ev_cml2cmos_x1's output stage waits on a 45 uA
-current into its PMOS gain stage's gate.
+current into its PMOS gain stage's gate, and ev_cmos2cml_x1 passes through two CML stages after
+its inverters, drawing two tail currents. ev_cml_drv_x1's inputs load their net 1.5 times as
+much as an x1 cell's, the price of the 1.88 um pair that lets an x1 swing steer its doubled
+current.
 
 ## Measured table
 
@@ -352,7 +411,29 @@ characteriser writes it with the Liberty files, from the same ngspice sessions, 
 update-views` commits it. A CML output's fan-out-one load is one ev_cml_inv_x1, a CMOS output's
 one ev_cmos2cml_x1. The table's runs hold VTAIL and VBIAS at the corner's `vtail` and `vbias`,
 so its swings and currents are those of cells biased by ev_bias_rep: ev_cmos2cml_x1 swings
-0.394 V at tt, where the fixed 0.74 V that the cells were characterised with before gave 0.509 V.
+0.391 V at tt (commit e4579b0), where the fixed 0.74 V that the cells were characterised with
+before gave 0.509 V. The text at the head of `tables/measured.md` says which run each column
+comes from.
+
+### Delay figures
+
+Four delays of ev_cml_inv_x1 at tt appear in this project, each under its own name. They differ
+in the input edge and the load, and none of them stands in for another. Figures at commit
+e4579b0.
+
+| name | where | conditions | A to Y at tt |
+|---|---|---|---|
+| delay at fan-out one (FO1) | `tables/measured.md`, column "delay, FO1, 20 ps edges" | the cell alone, its inputs driven by an ideal 20 ps edge (20 to 80%) at the corner's swing, each output loaded by one ev_cml_inv_x1 input; from the input's 50% to the output's 50% of its own settled swing, the mean of both edges | 35.3 ps |
+| Liberty delay | `lib/evencurrent_tt.lib`, the tables of the arc | a straight ramp of the given slew at the corner's swing into a capacitor; at 20 ps and 2.69 fF (A's pin capacitance) | 37.8 ps, interpolated |
+| specify delay | `verilog/ev_cml_inv_x1.v` | the Liberty tables' entry at 30 ps and 3 fF (45 ps and 3 fF for a CMOS input) | 41.1 ps rising, 37.5 ps falling |
+| stage delay in a chain | bench `swing`, figure `delay_ps`, row delay_stretch | stage 3 of the chain, driven by stage 2's own edge and loaded by stage 4, at the differential outputs' zero crossings, the mean of both edges | 48.0 ps |
+
+The FO1 delay and the Liberty delay at the same input edge and an equal capacitance differ by
+7%. Their loads differ, the next cell's input in one and a capacitor of that input's charge over
+its swing in the other; what part of the 7% each difference of the two runs makes was not
+measured. The stage delay in a chain is the longest of the four, and its input edges are those of
+a CML stage, 100 to 144 ps at the four inverters' inputs in the routed block at tt, against the
+20 ps of the FO1 run.
 
 `python -m evencurrent.char CELL --corners tt,ss,ff --pex klayout-pex` extracts the cell (and its
 fan-out-one and fixture cells) with klayout-pex's 2.5D engine into build/kpex/ and adds the
@@ -360,9 +441,9 @@ table's `kpex` rows beside the `magic` ones; it never touches the Liberty or the
 which always come from signoff's netlist. kpex writes no `pre_layout`, so the characteriser sets
 `pre_layout=0` on every MOS device, orders the ports by the schematic's names, and merges kpex's
 substrate net `sub!` into VSS, as the schematic and Magic have it. `make` runs it for
-ev_cml_inv_x1 at tt. There, at commit af70f96 (`make`, then `tables/measured.md`), kpex gives a
-14% shorter delay at fan-out one (30.2 ps against 35.3 ps), an 18% higher toggle rate (3.36
-against 2.84 GHz) and a 4% shorter delay at 10 fF (78.1 against 81.5 ps), where the external load
+ev_cml_inv_x1 at tt. There, at commit e4579b0 (`make`, then `tables/measured.md`), kpex gives a
+14% shorter delay at fan-out one (30.3 ps against 35.3 ps), an 18% higher toggle rate (3.33
+against 2.83 GHz) and a 4% shorter delay at 10 fF (78.2 against 81.6 ps), where the external load
 dominates. kpex finds 6.08 fF of capacitance in the whole cell against Magic's 11.61 fF, 0.99 fF
 against 1.40 fF on Y and 1.36 fF against 1.88 fF on Y_N (`pytest -s tests/test_kpex.py -k
 like_magic`). Much of the gap is Magic's capacitance to the rppd bodies' floating nets, which kpex
@@ -425,7 +506,7 @@ The swing follows the tail current: the swing bench's least swing (0.387 V at tt
 the tail current times Y's load taken from the extracted netlist (44.75 uA times 8898 ohm, 0.398 V),
 as `pytest -s tests/test_bench_second_look.py -k extracted_load` prints. The swing stays a
 little under VDD / 3 (0.387 to 0.394 V against 0.400 V at tt, 0.330 to 0.334 V against 0.360 V
-at ss, 0.435 to 0.444 V against 0.440 V at ff; commit 2ec625d, `signoff sim
+at ss, 0.435 to 0.444 V against 0.440 V at ff; commit e4579b0, `signoff sim
 signoff/evencurrent.toml swing`), because the loop's finite gain leaves the replica's output above the reference.
 
 The cells' signoff fixtures and their characterisation hold VTAIL and VBIAS at the corners'
