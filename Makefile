@@ -58,10 +58,13 @@ cells: setup
 views: setup
 	$(PY) -m evencurrent.build views --out build/views
 
-# signoff's extraction of every cell, which the characteriser reads
+# signoff's extraction of every cell, which the characteriser reads, and of the kit's buffer,
+# whose edge drives a CMOS input in the characterisation
 extract: cells views
-	rm -rf build/extracted build/extract
+	rm -rf build/extracted build/extract build/kit_extracted build/kit_extract
 	$(SIGNOFF) extract signoff/evencurrent.toml --to build/extracted --out build/extract
+	$(SIGNOFF) extract signoff/evencurrent.toml sg13g2_buf_1 --to build/kit_extracted \
+	  --out build/kit_extract
 
 # Liberty at tt, ss and ff, the Verilog models' specify delays and the measured table, into
 # build/views; the table's kpex rows are the one run here, none left from earlier runs

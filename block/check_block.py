@@ -9,12 +9,11 @@ import subprocess
 import sys
 import tomllib
 
+from evencurrent.errors import EvError as BlockError
+from evencurrent.views.liberty import TIMING_TABLES, axis, liberty_groups, unit_scale
+
 ROW_PREFIX = "ev_"
 BIAS_PINS = ("VTAIL", "VBIAS")
-
-
-class BlockError(Exception):
-    """An input that cannot be read."""
 
 
 @dataclasses.dataclass
@@ -101,56 +100,6 @@ class Timing:
     pins: dict      # pin: (cell, direction, (min rise, max rise, min fall, max fall) in ps)
 
 
-LIBERTY_TOKEN = re.compile(r'\s*(?:(\w+)\s*\(([^)]*)\)\s*([{;])'
-                           r'|(\w+)\s*:\s*("[^"]*"|[^;]*?)\s*;|(\}))', re.S)
-TABLES = ("cell_rise", "cell_fall", "rise_transition", "fall_transition")
-
-
-def liberty_groups(text):
-    """The group tree of a Liberty text, as (kind, name, attributes, children)."""
-    text = re.sub(r"/\*.*?\*/", " ", text, flags=re.S).replace("\\\n", " ")
-    root = ("", "", {}, [])
-    stack = [root]
-    position = 0
-    while text[position:].strip():
-        found = LIBERTY_TOKEN.match(text, position)
-        if not found:
-            line = text.count("\n", 0, position) + 1
-            raise BlockError(f"Liberty not understood at line {line}")
-        kind, args, end, key, value, close = found.groups()
-        if close and len(stack) == 1:
-            raise BlockError("Liberty has one } too many")
-        if close:
-            stack.pop()
-        elif end == "{":
-            group = (kind, args.strip().strip('"'), {}, [])
-            stack[-1][3].append(group)
-            stack.append(group)
-        elif kind:
-            stack[-1][2][kind] = args.strip()
-        else:
-            stack[-1][2][key] = value.strip().strip('"')
-        position = found.end()
-    if len(stack) != 1:
-        raise BlockError("Liberty is cut off")
-    return root[3]
-
-
-def unit_scale(text, units):
-    """The factor from a Liberty unit ("1ns", "1,pf") to ps or fF."""
-    found = re.fullmatch(r"\s*([\d.]+)\s*,?\s*([a-z]+)\s*", text.lower())
-    if not found or found[2] not in units:
-        raise BlockError(f"Liberty unit {text!r} is not one of {sorted(units)}")
-    return float(found[1]) * units[found[2]]
-
-
-def axis(text, scale):
-    try:
-        return [float(value) * scale for value in re.split(r"[\s,\"]+", text) if value]
-    except ValueError:
-        raise BlockError(f"Liberty axis {text!r} is not numbers") from None
-
-
 def span(axes):
     """The range that every one of the axes covers."""
     return max(values[0] for values in axes), min(values[-1] for values in axes)
@@ -174,7 +123,8 @@ def read_axes(path):
         slews, loads = {}, {}
         for pin, _, pin_groups in pins:
             for _, _, timing, tables in (group for group in pin_groups if group[0] == "timing"):
-                for table, name, index, _ in (group for group in tables if group[0] in TABLES):
+                for table, name, index, _ in (group for group in tables
+                                              if group[0] in TIMING_TABLES):
                     index = {**templates.get(name, {}), **index}
                     by_variable = {index.get(f"variable_{k}"): index.get(f"index_{k}")
                                    for k in (1, 2)}

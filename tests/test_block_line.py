@@ -8,7 +8,7 @@ import tomllib
 import pytest
 
 from conftest import ROOT, ngspice
-from evencurrent.char import benches, config
+from evencurrent.char import benches, config, merge
 
 spec = importlib.util.spec_from_file_location("check_block",
                                               os.path.join(ROOT, "block", "check_block.py"))
@@ -156,18 +156,28 @@ def pins_of(cell):
     return found[1].split()
 
 
-def ramp(low, high, edges, slews, rising_first):
-    """A pwl source: a straight ramp centred on each edge, each slew (ps) / 0.6 long (the
-    slew is its 20% to 80% time), alternating in direction."""
-    levels = (low, high) if rising_first else (high, low)
-    points = [(0.0, levels[0])]
+def shaped(low, high, edges, slews, rising_first, waveform):
+    """A pwl source: the library's driver waveform ({edge: times}) at each slew (ps), its
+    middle on each edge, alternating in direction, as the Liberty's tables assume it."""
+    points = [(0.0, low if rising_first else high)]
     for k, (middle, slew) in enumerate(zip(edges, slews)):
-        half = slew * 1e-12 / 0.6 / 2
-        if half >= SETTLED[1]:
+        rising = (k % 2 == 0) == rising_first
+        edge = benches.edge_points(low, high, waveform["rise" if rising else "fall"],
+                                   slew * 1e-12, middle, rising)
+        if edge[0][0] < middle - SETTLED[1]:
             pytest.fail(f"a slew of {slew:.1f} ps runs into the settled window")
-        start, end = levels[k % 2], levels[(k + 1) % 2]
-        points += [(middle - half, start), (middle + half, end)]
+        points += edge
     return "pwl(" + " ".join(f"{t:.6g} {v:.6g}" for t, v in points) + ")"
+
+
+def waveforms(corner, pin):
+    """{edge: times} of the driver waveform that the corner's Liberty gives the pin of
+    ev_cml_drv_x1."""
+    edges = merge.read_piece(ROOT, merge.DRIVERS, corner["name"])
+    if edges is None:
+        pytest.fail(f"no driver edges at {corner['name']}: run `make all` before this test")
+    output = config.logic_cells()["ev_cml_drv_x1"].driver_output(pin)
+    return {e: edges["shapes"][output][e]["times"] for e in ("rise", "fall")}
 
 
 def fixture_resistors():
@@ -214,9 +224,9 @@ def pin_capacitance(corner_name, cell, pin):
 
 def line_deck(corner, sta, as_sta_models=False):
     """ev_cml_drv_x1 driving the routed line into ev_term and ev_cml2cmos_x1, its inputs
-    ramped with OpenSTA's slews at driver/A and driver/A_N. As OpenSTA models it, ev_term
-    is the fixture's resistors and its pins' capacitance, ev_cml2cmos_x1 its pins'
-    capacitance, and every coupling capacitor between line and line_n goes to ground at both
+    shaped by the Liberty's driver waveforms at OpenSTA's slews at driver/A and driver/A_N,
+    their middles at the same time. As OpenSTA models it, ev_term is the fixture's resistors
+    and its pins' capacitance, ev_cml2cmos_x1 its pins' capacitance, and every coupling capacitor between line and line_n goes to ground at both
     ends at twice its value, as the block's timing reads the SPEF (check_block.pair_spef)."""
     drv = config.logic_cells()["ev_cml_drv_x1"]
     low, high = drv.input_levels("A", corner)
@@ -229,8 +239,9 @@ def line_deck(corner, sta, as_sta_models=False):
              "vdd VDD 0 {vdd}", "vss VSS 0 0"]
     for pin, level in sorted(drv.bias_levels(corner).items()):
         lines.append(f"v{pin.lower()} {pin} 0 {level:.6g}")
-    lines += [f"va a 0 {ramp(low, high, EDGES, (a['rise'], a['fall']), True)}",
-              f"va_n a_n 0 {ramp(low, high, EDGES, (a_n['fall'], a_n['rise']), False)}"]
+    lines += [f"va a 0 {shaped(low, high, EDGES, (a['rise'], a['fall']), True, waveforms(corner, 'A'))}",
+              f"va_n a_n 0 "
+              f"{shaped(low, high, EDGES, (a_n['fall'], a_n['rise']), False, waveforms(corner, 'A_N'))}"]
     for instance, cell in INSTANCES.items():
         if as_sta_models and cell != "ev_cml_drv_x1":
             continue
@@ -358,20 +369,16 @@ MODEL = ("OpenSTA's figure lies within 5% of ngspice of the line as OpenSTA mode
          "fixture's resistors and its pin capacitance taken in antiphase, ev_cml2cmos_x1 as its "
          "pin capacitance), so the difference lies between that lumped model and the extracted "
          "line; which part of the model gives it was not measured")
-TABLE = ("OpenSTA's Y_N fall slew comes from ev_cml_drv_x1's table, interpolated between its "
-         "points 100 and 200 ps and 6 and 15 fF, which overstates it, and from A_N's slew "
-         "alone, where the pair moves on A - A_N and A's edge is the faster")
-BOTH = TABLE + "; the lumped model of the line adds to it"
-UNSOUGHT = ("OpenSTA's figure lies 5.1% under ngspice of the line as OpenSTA models it, where the "
-            "extracted line agrees within 2%; the cause was not looked for")
+UNSOUGHT = ("OpenSTA's figure lies 5.0% under ngspice of the line as OpenSTA models it "
+            "(7.3 ps where 5% allows 7.28 ps), where the extracted line agrees within 2%; the "
+            "cause was not looked for")
 MISSES = {
     "extracted": {
         **{(corner, f"delay driver/A_N {edge}"): MODEL for corner in LINE_CORNERS
            for edge in ("fall", "rise")},
-        **{(corner, "slew output_converter/A_N fall"): BOTH for corner in LINE_CORNERS},
+        **{(corner, "slew output_converter/A_N fall"): MODEL for corner in LINE_CORNERS},
     },
-    "as_sta_models": {("tt", "slew output_converter/A_N fall"): TABLE,
-                      ("tt", "delay driver/A fall"): UNSOUGHT},
+    "as_sta_models": {("tt", "slew output_converter/A rise"): UNSOUGHT},
 }
 
 

@@ -3,13 +3,14 @@
 import json
 import math
 import os
+import re
 import shutil
 
 import pytest
 
 from conftest import ROOT, run_module
 from evencurrent.char import __main__ as char
-from evencurrent.char import benches, config, measure, merge, table
+from evencurrent.char import benches, config, drivers, measure, merge, table
 from evencurrent.errors import EvError
 
 CELL = "ev_cml_inv_x1"
@@ -98,11 +99,12 @@ def test_each_cell_takes_the_axis_of_its_inputs_kind():
     assert specs["ev_cmos2cml_x1"].output_kind("Y_N") == "cml"
 
 
-def test_between_point_is_the_middle_of_the_middle_interval():
-    s, c, i, j = config.between_point((1, 2, 4, 8, 16), (1, 3, 6, 10))
-    assert (s, c, i, j) == (3, 4.5, 1, 1)
-    s, c, i, j = config.between_point((1, 2, 4, 8, 16, 32), (1, 3, 6, 15, 40))
-    assert (s, c, i, j) == (6, 4.5, 2, 1)
+def test_between_points_are_the_middle_of_every_interval():
+    points = config.between_points((1, 2, 4, 8, 16), (1, 3, 6, 10))
+    assert len(points) == 4 * 3
+    assert points[0] == (1.5, 2, 0, 0) and points[-1] == (12, 8, 3, 2)
+    assert (6, 4.5, 2, 1) in points
+    assert len(config.between_points((1, 2, 4, 8, 16, 32), (1, 3, 6, 15, 40))) == 5 * 4
 
 
 # ---- measures of one point
@@ -113,7 +115,8 @@ def point_values(out_rises_first=False, q1=-1.0e-13, q2=-1.2e-13, i1=-5e-5, i2=-
     lo, hi = 0.8, 1.2
     y = (lo, hi, lo) if out_rises_first else (hi, lo, hi)
     yn = (y[1], y[0], y[1])
-    v = {"ileak0": -5e-5, "q1": q1, "q2": q2, "ileak1": i1, "ileak2": i2,
+    v = {"t1_s": 3e-10, "t2_s": 2.3e-9, "t_stop_s": 4.3e-9,
+         "ileak0": -5e-5, "q1": q1, "q2": q2, "ileak1": i1, "ileak2": i2,
          "in1_a": 3.2e-10, "in1_a_n": 3.2e-10, "in2_a": 2.32e-9, "in2_a_n": 2.32e-9,
          "qin1_a": -2.8e-16, "qin2_a": 2.9e-16, "qin1_a_n": 3.3e-16, "qin2_a_n": -3.4e-16}
     for name, lv in (("y", y), ("y_n", yn)):
@@ -165,14 +168,26 @@ def flat_arcs(spec, delay_ps, slew_ps, bent=None):
     return arcs
 
 
+def between_runs(delay_ps, slew_ps, miss=None):
+    """A run at every check point between the grid points of AXES; miss = ((i, j), share):
+    the run at that interval's middle has every delay and transition short by share of
+    itself, so that tables of delay_ps and slew_ps lie that share above it."""
+    runs = {}
+    for _, _, i, j in config.between_points(*AXES):
+        scale = 1 / (1 + miss[1]) if miss and miss[0] == (i, j) else 1
+        runs["between", i, j] = timed_values(delay_ps * scale, slew_ps * scale)
+    return runs
+
+
 @pytest.mark.parametrize("kind", ["cell_rise", "fall_transition"])
-@pytest.mark.parametrize("factor,passes", [(1.049, True), (1.051, False), (0.951, True),
-                                           (0.949, False)])
-def test_between_check_holds_tables_to_5_percent(spec, kind, factor, passes):
-    points = {"between": timed_values(60.0, 80.0)}
+@pytest.mark.parametrize("factor,passes", [(1.029, True), (1.031, False), (0.971, True),
+                                           (0.969, False)])
+def test_between_check_holds_tables_to_3_percent(spec, kind, factor, passes):
+    points = between_runs(60.0, 80.0)
     arcs = flat_arcs(spec, 60.0, 80.0, (kind, factor))
     if passes:
         out = measure.between(points, spec, arcs, *AXES, 1.2, "x")
+        assert len(out) == len(config.between_points(*AXES)) * len(spec.arcs) * 4
         worst = max(out, key=lambda r: abs(r["table_ns"] - r["ngspice_ns"]))
         assert (worst["kind"], worst["output"]) == (kind, "Y")
         assert worst["table_ns"] * 1e3 == pytest.approx(
@@ -182,22 +197,55 @@ def test_between_check_holds_tables_to_5_percent(spec, kind, factor, passes):
             measure.between(points, spec, arcs, *AXES, 1.2, "x")
 
 
-@pytest.mark.parametrize("table_ps,passes", [(11.9, True), (12.1, False), (8.1, True),
-                                             (7.9, False)])
-def test_between_check_takes_2_ps_for_short_delays(spec, table_ps, passes):
-    points = {"between": timed_values(10.0, 80.0)}
+@pytest.mark.parametrize("interval", [(0, 0), (2, 1), (0, 2)])
+@pytest.mark.parametrize("share,passes", [(0.029, True), (0.031, False)])
+def test_between_check_fails_one_interval_past_3_percent(spec, interval, share, passes):
+    """One interval's middle, the first, an inner or the last load's, misses by the share:
+    3.1% fails, naming that point, 2.9% passes."""
+    points = between_runs(60.0, 80.0, (interval, share))
+    arcs = flat_arcs(spec, 60.0, 80.0)
+    s, c, _, _ = [p for p in config.between_points(*AXES) if p[2:] == interval][0]
+    if passes:
+        out = measure.between(points, spec, arcs, *AXES, 1.2, "x")
+        worst = measure.worst_between(out)[("A", "Y")]
+        assert (worst["slew_ns"], worst["load_pf"]) == (s, c)
+        assert 100 * (worst["table_ns"] / worst["ngspice_ns"] - 1) == pytest.approx(
+            100 * share, abs=1e-6)
+    else:
+        with pytest.raises(EvError, match=f"slew {s * 1e3:.1f} ps, load {c * 1e3:.2f} fF"):
+            measure.between(points, spec, arcs, *AXES, 1.2, "x")
+
+
+@pytest.mark.parametrize("table_ps,passes", [(10.9, True), (11.1, False), (9.1, True),
+                                             (8.9, False)])
+def test_between_check_takes_1_ps_for_short_delays(spec, table_ps, passes):
+    points = between_runs(10.0, 80.0)
     arcs = flat_arcs(spec, 10.0, 80.0, ("cell_fall", table_ps / 10.0))
     if passes:
         measure.between(points, spec, arcs, *AXES, 1.2, "x")
     else:
-        with pytest.raises(EvError, match="beyond 5% or 2 ps"):
+        with pytest.raises(EvError, match="beyond 3% or 1 ps"):
             measure.between(points, spec, arcs, *AXES, 1.2, "x")
 
 
+@pytest.mark.parametrize("first,second", [((0, 0), (1, 1)), ((1, 1), (0, 0))])
+def test_worst_between_takes_the_larger_miss_in_either_order(spec, first, second):
+    """Unequal misses at two points, given in both orders: the larger is the arc's worst."""
+    records = []
+    for (i, j), miss in ((first, 0.02 if first == (0, 0) else 0.01),
+                         (second, 0.02 if second == (0, 0) else 0.01)):
+        s, c, _, _ = [p for p in config.between_points(*AXES) if p[2:] == (i, j)][0]
+        records.append({"related": "A", "output": "Y", "kind": "cell_rise", "slew_ns": s,
+                        "load_pf": c, "table_ns": 0.06 * (1 + miss), "ngspice_ns": 0.06})
+    worst = measure.worst_between(records)[("A", "Y")]
+    assert (worst["slew_ns"], worst["load_pf"]) == config.between_points(*AXES)[0][:2]
+
+
 def test_between_check_without_its_run_fails(spec):
-    with pytest.raises(EvError, match="no run between grid points"):
-        measure.between({(0, 0): point_values()}, spec, flat_arcs(spec, 60.0, 80.0), *AXES,
-                        1.2, "x")
+    points = between_runs(60.0, 80.0)
+    del points["between", 1, 1]
+    with pytest.raises(EvError, match="no run between grid points at slew 30.0 ps, load 4.50"):
+        measure.between(points, spec, flat_arcs(spec, 60.0, 80.0), *AXES, 1.2, "x")
 
 
 def test_interpolation_is_bilinear_and_refuses_a_point_outside():
@@ -263,9 +311,11 @@ def test_built_tables_stay_inside_their_axes():
             at = f"{name} at {corner}"
             assert [(a["related"], a["output"]) for a in p["arcs"]] == \
                 [(rel, o) for rel, o, _ in specs[name].arcs], at
-            got = sorted((r["related"], r["output"], r["kind"]) for r in p["between"])
-            assert got == sorted((a["related"], a["output"], k) for a in p["arcs"]
-                                 for k in kinds), at
+            got = sorted((r["related"], r["output"], r["kind"], r["slew_ns"], r["load_pf"])
+                         for r in p["between"])
+            assert got == sorted((a["related"], a["output"], k, slew, load) for a in p["arcs"]
+                                 for k in kinds for slew, load, _, _ in
+                                 config.between_points(p["slews"], p["loads"])), at
             for r in p["between"]:
                 table_ps, sim_ps = r["table_ns"] * 1e3, r["ngspice_ns"] * 1e3
                 assert math.isfinite(table_ps) and table_ps > 0, (at, r)
@@ -325,11 +375,26 @@ def project_copy(tmp_path, netlists=True):
     root = tmp_path / "project"
     shutil.copytree(os.path.join(ROOT, "signoff"), root / "signoff")
     if netlists:
-        src = os.path.join(ROOT, config.EXTRACTED)
-        if not os.path.isdir(src):
-            pytest.fail(f"{config.EXTRACTED} is missing: run `make all` before this test")
-        shutil.copytree(src, root / config.EXTRACTED)
+        for folder in (config.EXTRACTED, drivers.KIT_EXTRACTED):
+            src = os.path.join(ROOT, folder)
+            if not os.path.isdir(src):
+                pytest.fail(f"{folder} is missing: run `make all` before this test")
+            shutil.copytree(src, root / folder)
     return root
+
+
+def ramp_edges(root):
+    """Driver edges of straight ramps at every corner, recorded as measured on the project's
+    netlists, so that the characteriser takes them and measures none."""
+    hashes = {os.path.basename(n): char.sha256(n) for n in drivers.netlists(str(root))}
+    edge = {"slew_s": 1e-10, "times": RAMP}
+    for corner in config.corners(ROOT):
+        path = root / "build" / "char" / merge.DRIVERS / corner / char.PIECE
+        path.parent.mkdir(parents=True, exist_ok=True)
+        path.write_text(json.dumps({
+            "cell": merge.DRIVERS, "corner": corner, "levels": list(drivers.LEVELS),
+            "netlists": hashes,
+            "shapes": {o: {"rise": edge, "fall": edge} for o in drivers.NAMES}}))
 
 
 @pytest.mark.parametrize("args,word", [
@@ -378,23 +443,35 @@ def test_module_runs_as_a_command():
     assert code == 0 and "--corners" in out
 
 
+# a straight ramp as a waveform: its 20 to 80% time is one unit
+RAMP = [v / 0.6 for v in drivers.LEVELS]
+
+
+def ramps(spec):
+    return {pin: {"rise": RAMP, "fall": RAMP} for pin in spec.inputs}
+
+
+def shaped_deck(spec, corner, waveforms=None):
+    return benches.deck(spec, corner, ["net.spice"], "/opt/pdk", spec.slews, spec.loads,
+                        "caps.sp", waveforms or ramps(spec))
+
+
 def test_decks_use_one_ngspice_session_with_every_grid_point(spec):
     corner = config.corners(ROOT)["tt"]
-    text = benches.deck(spec, corner, ["net.spice"], "/opt/pdk", spec.slews, spec.loads,
-                        "caps.sp")
-    assert text.count("\ntran ") == 2 + len(spec.slews) * len(spec.loads)
+    text = shaped_deck(spec, corner)
+    between = len(config.between_points(spec.slews, spec.loads))
+    assert text.count("\ntran ") == 1 + len(spec.slews) * len(spec.loads) + between
     assert text.count("echo @point") == len(spec.slews) * len(spec.loads)
-    assert text.count("echo @between") == 1
+    assert text.count("echo @between") == between
     assert "vbias_vtail VTAIL VSS 0.68\n" in text
     assert "vbias_vbias VBIAS VSS 0.339\n" in text
-    assert "0.74" not in text
+    assert not re.search(r"VSS 0\.74\b", text)
 
 
 @pytest.mark.parametrize("corner,vtail,vbias", [("ss", 0.735, 0.24), ("ff", 0.64, 0.478)])
 def test_bias_pins_take_each_corners_params(spec, corner, vtail, vbias):
     c = config.corners(ROOT)[corner]
-    text = benches.deck(spec, c, ["net.spice"], "/opt/pdk", spec.slews, spec.loads,
-                        "caps.sp")
+    text = shaped_deck(spec, c)
     assert f"vbias_vtail VTAIL VSS {vtail:g}\n" in text
     assert f"vbias_vbias VBIAS VSS {vbias:g}\n" in text
     caps = benches.caps_circuit(spec, c, ["net.spice"], "/opt/pdk")
@@ -426,9 +503,13 @@ def test_cml_inputs_swing_by_the_corners_own_swing(spec, corner, low):
     assert (lo * 1e3, hi * 1e3) == (pytest.approx(low * 1e3, abs=1e-6),
                                     pytest.approx(c["vdd"] * 1e3, abs=1e-6))
     vdd = f"{c['vdd']:g}"
-    grid = benches.deck(spec, c, ["net.spice"], "/opt/pdk", spec.slews, spec.loads, "caps.sp")
-    assert f"\nva A 0 pwl(0 {low:g} 3e-10 {low:g} {{3e-10+slew/0.6}} {vdd} " in grid
-    assert f"\nva_n A_N 0 pwl(0 {vdd} 3e-10 {vdd} {{3e-10+slew/0.6}} {low:g} " in grid
+    grid = shaped_deck(spec, c)
+    for marker, run in deck_runs(grid).items():
+        for source, start in (("va", low), ("va_n", c["vdd"])):
+            levels = [v * 1e3 for _, v in run["pwl"][source]]
+            assert (levels[0], min(levels), max(levels)) == (
+                pytest.approx(start * 1e3, abs=1e-3), pytest.approx(low * 1e3, abs=1e-3),
+                pytest.approx(c["vdd"] * 1e3, abs=1e-3)), (marker, source)
     assert f"when v(A)={(low + c['vdd']) / 2:g} cross=1" in grid
     caps = benches.caps_circuit(spec, c, ["net.spice"], "/opt/pdk")
     assert f"\nva A 0 {low:g}\n" in caps and f"\nva_n A_N 0 {vdd}\n" in caps
@@ -468,16 +549,18 @@ def test_built_pieces_hold_every_grid_point():
 
 # ---- the measured table
 
-def stub_project(tmp_path, tau):
+def stub_project(tmp_path, tau, tail="rtail VDD VSS 20k"):
     """A project whose ev_cml_inv_x1 is a linear stage: each output follows the opposite
-    input through one RC pole of time constant tau; 60 uA flow from VDD to VSS."""
+    input through one RC pole of time constant tau; tail draws from VDD to VSS (60 uA at
+    1.2 V by default). Its inputs take straight ramps."""
     root = project_copy(tmp_path)
     c = tau / 1e3
     (root / config.EXTRACTED / f"{CELL}.spice").write_text("\n".join([
         f".subckt {CELL} A A_N Y Y_N VTAIL VBIAS VDD VSS",
         "ey yi VSS A_N VSS 1", "eyn yni VSS A VSS 1", "ry yi Y 1k", f"cy Y VSS {c}",
-        "ryn yni Y_N 1k", f"cyn Y_N VSS {c}", "rtail VDD VSS 20k", "ca A VSS 2f",
+        "ryn yni Y_N 1k", f"cyn Y_N VSS {c}", tail, "ca A VSS 2f",
         "can A_N VSS 2f", "ct VTAIL VSS 1f", "cb VBIAS VSS 0.5f", ".ends", ""]))
+    ramp_edges(root)
     return root
 
 
@@ -621,11 +704,7 @@ def test_logic_cell_leakage_is_its_tail_current_times_the_corners_vdd(tmp_path, 
     """Hand figure: the linear stage with 50 uA from VDD to VSS in place of its resistor draws
     that current in either state, so its leakage is 50 uA times the corner's own VDD (54 uW at
     ss, 66 uW at ff), not times tt's 1.2 V."""
-    root = stub_project(tmp_path, 50e-12)
-    path = root / config.EXTRACTED / f"{CELL}.spice"
-    text = path.read_text()
-    assert "rtail VDD VSS 20k" in text
-    path.write_text(text.replace("rtail VDD VSS 20k", f"itail VDD VSS {TAIL_UA:g}u"))
+    root = stub_project(tmp_path, 50e-12, tail=f"itail VDD VSS {TAIL_UA:g}u")
     assert char.main([CELL, "--corners", corner, "--no-merge"], root=str(root)) == 0, \
         capsys.readouterr().err
     with open(merge.piece_path(str(root), CELL, corner)) as f:
@@ -683,6 +762,11 @@ def uneven_values():
     return v
 
 
+def uneven_runs():
+    """The same uneven point at every check point between the grid points of AXES."""
+    return {("between", i, j): uneven_values() for _, _, i, j in config.between_points(*AXES)}
+
+
 def uneven_arcs(spec):
     """Flat tables that hold each arc's own EDGES."""
     n, m = len(AXES[0]), len(AXES[1])
@@ -698,12 +782,12 @@ def uneven_arcs(spec):
 
 
 def test_between_check_takes_each_edge_and_output_its_own(spec):
-    """Rise and fall differ, and Y and Y_N, by more than the 5% bound: tables that hold each
+    """Rise and fall differ, and Y and Y_N, by more than the 3% bound: tables that hold each
     exactly pass, and each figure is the one of its own output and edge."""
-    out = measure.between({"between": uneven_values()}, spec, uneven_arcs(spec), *AXES, 1.2,
+    out = measure.between(uneven_runs(), spec, uneven_arcs(spec), *AXES, 1.2,
                           "x")
     got = {(r["output"], r["kind"]): (r["table_ns"] * 1e3, r["ngspice_ns"] * 1e3) for r in out}
-    assert len(out) == len(got) == 8
+    assert len(got) == 8 and len(out) == 8 * len(config.between_points(*AXES))
     for (o, edge_name), (delay_ps, slew_ps) in EDGES.items():
         for kind, want in ((f"cell_{edge_name}", delay_ps), (f"{edge_name}_transition", slew_ps)):
             assert got[o, kind] == (pytest.approx(want, abs=1e-6), pytest.approx(want, abs=1e-6))
@@ -721,49 +805,76 @@ def test_between_check_fails_tables_of_the_other_edge_or_output(spec, swap):
         for k in ("cell_rise", "cell_fall", "rise_transition", "fall_transition"):
             arcs[0][k], arcs[1][k] = arcs[1][k], arcs[0][k]
     with pytest.raises(EvError, match="between grid points"):
-        measure.between({"between": uneven_values()}, spec, arcs, *AXES, 1.2, "x")
+        measure.between(uneven_runs(), spec, arcs, *AXES, 1.2, "x")
 
 
 # ---- the deck's slews and loads
 
+def pwl_slew(points, rising):
+    """The 20 to 80% time of the one edge of pwl points (time, level) that moves in the given
+    direction, by linear interpolation between its points."""
+    levels = [v for _, v in points]
+    lo, hi = min(levels), max(levels)
+
+    def cross(x):
+        for (t0, v0), (t1, v1) in zip(points, points[1:]):
+            if (v1 > v0) == rising and v0 != v1 and min(v0, v1) <= x <= max(v0, v1):
+                return t0 + (x - v0) * (t1 - t0) / (v1 - v0)
+        raise AssertionError(f"no crossing of {x}")
+    a, b = (lo + 0.2 * (hi - lo), lo + 0.8 * (hi - lo))
+    return abs(cross(b) - cross(a)) if rising else abs(cross(a) - cross(b))
+
+
 def deck_runs(text):
-    """{marker: {param: value}} of a deck's transients: the values that alterparam has set
-    when each @point or @between marker prints; a value holds from one run to the next."""
-    params = {}
+    """{marker: {"pwl": {source: points}, "load": {capacitor: F}}} of a deck's transients: the
+    sources' and loads' values that alter has set when each @point or @between marker
+    prints; a value holds from one run to the next."""
+    state = {"pwl": {}, "load": {}}
     runs = {}
     for line in text.splitlines():
+        m = re.fullmatch(r"alter @(\w+)\[pwl\] = \[ (.*) \]", line)
+        if m:
+            numbers = [float(x) for x in m.group(2).split()]
+            state["pwl"][m.group(1)] = list(zip(numbers[0::2], numbers[1::2]))
+            continue
+        m = re.fullmatch(r"alter (cl_\w+) = (\S+)", line)
+        if m:
+            state["load"][m.group(1)] = float(m.group(2))
+            continue
         f = line.split()
-        if f[:1] == ["alterparam"]:
-            name, value = f[1].split("=")
-            params[name] = float(value)
-        elif f[:1] == ["echo"] and f[1] in ("@point", "@between"):
-            runs[" ".join(f[1:])] = dict(params)
+        if f[:1] == ["echo"] and f[1] in ("@point", "@between"):
+            runs[" ".join(f[1:])] = {k: dict(v) for k, v in state.items()}
     return runs
 
 
 @pytest.mark.parametrize("corner", ["tt", "ss", "ff"])
-def test_deck_runs_each_grid_point_and_the_between_point_at_its_slew_and_load(corner):
+def test_deck_runs_each_grid_point_and_the_between_points_at_their_slew_and_load(corner):
     """Slews are in ns and loads in pF in the configuration, seconds and farads in the deck:
-    each run's slew in ps and every output's load in fF, ev_cml_inv_x1's between point 80 ps
-    and 4.5 fF."""
+    each run's input edges, rising and falling, have the point's 20 to 80% time in ps and
+    every output the point's load in fF; ev_cml_inv_x1's between points include 80 ps and
+    4.5 fF."""
     for name, s in config.logic_cells(ROOT).items():
-        text = benches.deck(s, config.corners(ROOT)[corner], ["net.spice"], "/opt/pdk", s.slews,
-                            s.loads, "caps.sp")
-        runs = deck_runs(text)
-        slew_ns, load_pf, _, _ = config.between_point(s.slews, s.loads)
-        want = {"@between": (slew_ns, load_pf)}
+        runs = deck_runs(shaped_deck(s, config.corners(ROOT)[corner]))
+        want = {f"@between slew={i} load={j}": (slew, load)
+                for slew, load, i, j in config.between_points(s.slews, s.loads)}
         for i, slew in enumerate(s.slews):
             for j, load in enumerate(s.loads):
                 want[f"@point slew={i} load={j}"] = (slew, load)
         assert sorted(runs) == sorted(want), name
         if name == CELL:
-            assert (slew_ns * 1e3, load_pf * 1e3) == (pytest.approx(80.0, abs=1e-6),
-                                                      pytest.approx(4.5, abs=1e-6))
+            assert want["@between slew=2 load=1"] == (pytest.approx(0.08, abs=1e-12),
+                                                      pytest.approx(0.0045, abs=1e-12))
         for marker, (slew, load) in want.items():
             p = runs[marker]
-            assert p["slew"] * 1e12 == pytest.approx(slew * 1e3, abs=1e-6), (name, marker)
+            for pin in s.inputs:
+                points = p["pwl"][f"v{pin.lower()}"]
+                for rising in (True, False):
+                    assert pwl_slew(points, rising) * 1e12 == pytest.approx(slew * 1e3,
+                                                                            abs=1e-3), \
+                        (name, marker, pin, rising)
             for o in s.outputs:
-                assert p[f"c_{o.lower()}"] * 1e15 == pytest.approx(load * 1e3, abs=1e-6), \
+                assert p["load"][f"cl_{o.lower()}"] * 1e15 == pytest.approx(load * 1e3,
+                                                                            abs=1e-6), \
                     (name, marker, o)
         print(f"{name} at {corner}: {len(runs)} runs at their slews and loads")
 

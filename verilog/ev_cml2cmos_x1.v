@@ -9,7 +9,7 @@ module ev_cml2cmos_x1 (A, A_N, Y);
   assign Y = A;
   // delays at tt, 30 ps input slew and 3 fF load, from python -m evencurrent.char
   specify
-    (A => Y) = (0.1968, 0.1722);
+    (A => Y) = (0.1994, 0.1737);
   endspecify
 endmodule
 `endcelldefine

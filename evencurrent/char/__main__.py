@@ -11,7 +11,7 @@ import sys
 
 from .. import library
 from ..errors import EvError
-from . import benches, config, kpex, measure, merge, table
+from . import benches, config, drivers, kpex, measure, merge, table
 
 PIECE = "piece.json"
 
@@ -56,10 +56,43 @@ def spiceinit(pdk_root):
     return text.rstrip("\n") + "\nset num_threads=1\n"
 
 
+def run_drivers(corner, root, pdk_root):
+    """The driver edges at one corner in build/char/drivers/CORNER/: the x1 output's and the
+    kit buffer's waveforms; returns the piece's path. A piece measured on the same netlists
+    stays; a failed or garbled run leaves no piece there."""
+    folder = os.path.join(root, "build", "char", merge.DRIVERS, corner["name"])
+    os.makedirs(folder, exist_ok=True)
+    piece = os.path.join(folder, PIECE)
+    netlists = drivers.netlists(root)
+    hashes = {os.path.basename(n): sha256(n) for n in netlists}
+    old = merge.read_piece(root, merge.DRIVERS, corner["name"])
+    if old is not None and old.get("netlists") == hashes:
+        return piece
+    if os.path.exists(piece):
+        os.remove(piece)
+    with open(os.path.join(folder, ".spiceinit"), "w") as f:
+        f.write(spiceinit(pdk_root))
+    with open(os.path.join(folder, "deck.sp"), "w") as f:
+        f.write(drivers.deck(corner, netlists, pdk_root))
+    where = f"the driver edges at {corner['name']}"
+    log = ngspice(folder, root, where)
+    result = {"cell": merge.DRIVERS, "corner": corner["name"], "levels": list(drivers.LEVELS),
+              "shapes": drivers.shapes(drivers.parse(log, where), where), "netlists": hashes}
+    library.write_text(piece, json.dumps(result, indent=1, sort_keys=True) + "\n")
+    return piece
+
+
+def waveforms(spec, shapes):
+    """{pin: {"rise": times, "fall": times}} of the cell's inputs, each from the output that
+    drives it in a block."""
+    return {pin: {edge: shapes[spec.driver_output(pin)][edge]["times"]
+                  for edge in ("rise", "fall")} for pin in spec.inputs}
+
+
 def run_job(spec, corner, root, pdk_root, pex="magic"):
     """Characterise one cell at one corner in build/char/CELL/CORNER/ (kpex's netlists:
-    build/char/CELL/CORNER/kpex/); returns the piece's path. A failed or garbled run leaves
-    no piece there."""
+    build/char/CELL/CORNER/kpex/), its inputs shaped by the driver edges of the corner;
+    returns the piece's path. A failed or garbled run leaves no piece there."""
     folder = os.path.join(root, "build", "char", spec.name, corner["name"],
                           *(("kpex",) if pex == "klayout-pex" else ()))
     os.makedirs(folder, exist_ok=True)
@@ -69,6 +102,11 @@ def run_job(spec, corner, root, pdk_root, pex="magic"):
     netlists = netlists_of(spec, root, pex)
     slews, loads = spec.slews, spec.loads
     config.check_axes(slews, loads)
+    edges = merge.read_piece(root, merge.DRIVERS, corner["name"])
+    if edges is None:
+        raise EvError(f"no driver edges at {corner['name']}: run `{merge.COMMAND} "
+                      f"{spec.name} --corners {corner['name']}`, which measures them first")
+    shaped = waveforms(spec, edges["shapes"])
     with open(os.path.join(folder, ".spiceinit"), "w") as f:
         f.write(spiceinit(pdk_root))
     with open(os.path.join(folder, "caps.sp"), "w") as f:
@@ -76,11 +114,13 @@ def run_job(spec, corner, root, pdk_root, pex="magic"):
     with open(os.path.join(folder, "table.sp"), "w") as f:
         f.write(table.circuit(spec, corner, netlists, pdk_root))
     with open(os.path.join(folder, "deck.sp"), "w") as f:
-        f.write(benches.deck(spec, corner, netlists, pdk_root, slews, loads, "caps.sp",
+        f.write(benches.deck(spec, corner, netlists, pdk_root, slews, loads, "caps.sp", shaped,
                              table.control(spec, corner, "table.sp")))
     where = f"{spec.name} at {corner['name']}" + (" on kpex's netlist" if pex != "magic" else "")
     log = ngspice(folder, root, where)
     result = characterise(log, spec, corner, slews, loads, where)
+    result["waveforms"] = {pin: {edge: drivers.liberty_name(spec.driver_output(pin), edge)
+                                 for edge in ("rise", "fall")} for pin in spec.inputs}
     result["extraction"] = "kpex" if pex == "klayout-pex" else "magic"
     result["netlists"] = {os.path.basename(n): sha256(n) for n in netlists}
     library.write_text(piece, json.dumps(result, indent=1, sort_keys=True) + "\n")
@@ -217,8 +257,26 @@ def main(argv=None, root=config.ROOT):
         jobs = [(s, c) for s in specs for c in corners]
         for s in specs:
             netlists_of(s, root, args.pex)
+        drivers.netlists(root)
+
+        # no piece of an earlier run stays where this one may stop
+        for s, c in jobs:
+            extraction = "kpex" if args.pex == "klayout-pex" else "magic"
+            path = merge.piece_path(root, s.name, c["name"], extraction)
+            if os.path.exists(path):
+                os.remove(path)
         errors = []
         with concurrent.futures.ThreadPoolExecutor(max_workers=args.jobs) as pool:
+            # the driver edges first: every cell's inputs take their shapes
+            edges = {pool.submit(run_drivers, c, root, pdk_root): c for c in corners}
+            for fut in concurrent.futures.as_completed(edges):
+                try:
+                    print(f"char: driver edges at {edges[fut]['name']}: "
+                          f"{os.path.relpath(fut.result(), root)}", flush=True)
+                except EvError as e:
+                    errors.append(str(e))
+            if errors:
+                raise EvError("; ".join(sorted(errors)))
             futures = {}
             for s, c in jobs:
                 if isinstance(s, config.StaticSpec):

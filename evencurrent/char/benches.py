@@ -2,14 +2,14 @@
 
 import os
 
-from . import config
+from . import config, drivers
 
 MODELS = os.path.join("libs.tech", "ngspice", "models")
 
-# edges: the driver rises at T1 and falls at T2; each window ends before the next edge
+# edges: the driver rises at T1 and falls at T2; each window ends before the next edge, GAP
+# after the longest input edge ends
 T1 = 0.3e-9
-T2 = 2.3e-9
-T_STOP = 4.3e-9
+GAP = 1.2e-9
 SETTLE = 0.1e-9            # settled levels: the last 100 ps before an edge
 GUARD = 0.05e-9            # energy windows start and end this long before an edge
 BIAS_STEP = 0.02           # V, the bias pins' step for their capacitance
@@ -29,12 +29,48 @@ def header(corner, pdk_root):
         f".temp {corner['temp']}", f".param vdd={corner['vdd']}", ""])
 
 
-def _ramp(lo, hi, rising):
-    """A pwl source: one edge at T1 and the opposite edge at T2, ramps slew / 0.6 long (the
-    slew is its 20% to 80% time)."""
-    a, b = (f"{lo:.6g}", f"{hi:.6g}") if rising else (f"{hi:.6g}", f"{lo:.6g}")
-    return (f"pwl(0 {a} {T1:g} {a} {{{T1:g}+slew/0.6}} {b} {T2:g} {b} "
-            f"{{{T2:g}+slew/0.6}} {a})")
+def edge_points(lo, hi, waveform, slew_s, t_mid, rising):
+    """(time, level) points of one input edge whose middle is at t_mid: the waveform's
+    times, in units of its 20 to 80% time, scaled to slew_s."""
+    middle = waveform[drivers.LEVELS.index(0.5)]
+    return [(t_mid + slew_s * (f - middle), lo + v * (hi - lo) if rising else hi - v * (hi - lo))
+            for v, f in zip(drivers.LEVELS, waveform)]
+
+
+def _spans(waveforms):
+    """(lead, length) of the edges in units of their 20 to 80% time: the longest time from an
+    edge's start to its middle, and from the earliest start to the latest end when every
+    edge's middle is at the same time, as a pair's complements cross in a block."""
+    middle = drivers.LEVELS.index(0.5)
+    shapes = [w[edge] for w in waveforms.values() for edge in ("rise", "fall")]
+    lead = max(f[middle] for f in shapes)
+    return lead, lead + max(f[-1] - f[middle] for f in shapes)
+
+
+def point_times(spec, waveforms, slew_s):
+    """(T1, T2, T_STOP) of a transient at an input slew: each window starts where the first
+    input starts to move and lasts GAP beyond the last input's end."""
+    _, length = _spans(waveforms)
+    t2 = T1 + slew_s * length + GAP
+    return T1, t2, t2 + slew_s * length + GAP
+
+
+def pwl_points(spec, corner, waveforms, pin, slew_s):
+    """The pin's source at a slew: the driver and its true partners rise in the first window
+    and fall in the second, the complements the other way, each with its own waveform and
+    every edge's middle at the same time."""
+    lo, hi = spec.input_levels(pin, corner)
+    t1, t2, _ = point_times(spec, waveforms, slew_s)
+    lead = _spans(waveforms)[0] * slew_s
+    rises = pin == spec.driver()
+    w = waveforms[pin]
+    first = edge_points(lo, hi, w["rise" if rises else "fall"], slew_s, t1 + lead, rises)
+    second = edge_points(lo, hi, w["fall" if rises else "rise"], slew_s, t2 + lead, not rises)
+    return [(0.0, first[0][1])] + first + second
+
+
+def pwl_text(points):
+    return " ".join(f"{t:.6g} {v:.6g}" for t, v in points)
 
 
 def fixture_lines(spec, corner):
@@ -65,41 +101,37 @@ def circuit(spec, corner, netlists, pdk_root):
             "vdd VDD 0 {vdd}", "vss VSS 0 0"]
 
 
-def deck(spec, corner, netlists, pdk_root, slews, loads, caps_file, table_lines=()):
+def deck(spec, corner, netlists, pdk_root, slews, loads, caps_file, waveforms, table_lines=()):
     """One ngspice session for one cell at one corner: for each slew and load a transient
-    with the driver rising at T1 and falling at T2 (its complement opposite), every output
-    loaded, and one more at the check point between grid points; then, in caps_file's
-    circuit, the bias pins' capacitance. Each point prints a marker line and its raw
-    measures; measure.py turns them into tables. Slews are in ns, loads in pF."""
-    d = spec.driver()
+    with the driver rising at T1 and falling at T2 (its complement opposite), each input
+    shaped by its waveform ({pin: {"rise": times, "fall": times}}), every output loaded, and
+    one more at each check point between grid points; then, in caps_file's circuit, the bias
+    pins' capacitance. Each point prints a marker line, its times and its raw measures;
+    measure.py turns them into tables. Slews are in ns, loads in pF."""
     lines = [f"* char: {spec.name} at {corner['name']}", *circuit(spec, corner, netlists, pdk_root),
-             f".param slew={slews[0] * 1e-9:g}",
-             " ".join([".param"] + [f"c_{o.lower()}=1e-21" for o in spec.outputs]),
              *fixture_lines(spec, corner)]
     for pin in spec.inputs:
-        lo, hi = spec.input_levels(pin, corner)
-        lines.append(f"v{pin.lower()} {pin} 0 {_ramp(lo, hi, pin == d)}")
+        points = pwl_points(spec, corner, waveforms, pin, slews[0] * 1e-9)
+        lines.append(f"v{pin.lower()} {pin} 0 pwl({pwl_text(points)})")
     lines.append(f"xdut {' '.join(spec.pins)} {spec.name}")
     for o in spec.outputs:
-        lines.append(f"cl_{o.lower()} {o} 0 {{c_{o.lower()}}}")
+        lines.append(f"cl_{o.lower()} {o} 0 1e-21")
     lines.append(".control")
 
     # every output carries the load, as signoff's arcs check loads them
-    for i, s in enumerate(slews):
-        for j, c in enumerate(loads):
-            lines.append(f"alterparam slew={s * 1e-9:g}")
-            for o in spec.outputs:
-                lines.append(f"alterparam c_{o.lower()}={c * 1e-12:g}")
-            lines += ["reset", f"tran 1p {T_STOP:g} 0 2p", f"echo @point slew={i} load={j}"]
-            lines += point_measures(spec, corner)
-
-    # the check point between grid points
-    s, c, _, _ = config.between_point(slews, loads)
-    lines.append(f"alterparam slew={s * 1e-9:g}")
-    for o in spec.outputs:
-        lines.append(f"alterparam c_{o.lower()}={c * 1e-12:g}")
-    lines += ["reset", f"tran 1p {T_STOP:g} 0 2p", "echo @between"]
-    lines += point_measures(spec, corner)
+    runs = [(f"@point slew={i} load={j}", s, c) for i, s in enumerate(slews)
+            for j, c in enumerate(loads)]
+    runs += [(f"@between slew={i} load={j}", s, c)
+             for s, c, i, j in config.between_points(slews, loads)]
+    for marker, s, c in runs:
+        for pin in spec.inputs:
+            points = pwl_points(spec, corner, waveforms, pin, s * 1e-9)
+            lines.append(f"alter @v{pin.lower()}[pwl] = [ {pwl_text(points)} ]")
+        for o in spec.outputs:
+            lines.append(f"alter cl_{o.lower()} = {c * 1e-12:g}")
+        times = point_times(spec, waveforms, s * 1e-9)
+        lines += [f"tran 1p {times[2]:g} 0 2p", f"echo {marker}"]
+        lines += point_measures(spec, corner, times)
 
     # the measured table's runs
     lines += list(table_lines)
@@ -137,11 +169,15 @@ def caps_circuit(spec, corner, netlists, pdk_root):
     return "\n".join(lines)
 
 
-def point_measures(spec, corner):
-    """Raw measures of one transient: each output's levels and crossings, each input's
-    middle crossing and charge, the supply's charge and its settled currents."""
-    m = [f"meas tran ileak0 avg i(vdd) from={T1 - SETTLE:g} to={T1:g}"]
-    for k, (t0, t_end) in enumerate(((T1, T2), (T2, T_STOP)), start=1):
+def point_measures(spec, corner, times):
+    """Raw measures of one transient with its edges at times (T1, T2, T_STOP): the times,
+    each output's levels and crossings, each input's middle crossing and charge, the supply's
+    charge and its settled currents."""
+    t1, t2, t_stop = times
+    m = [f"let t1_s = {t1:g}", f"let t2_s = {t2:g}", f"let t_stop_s = {t_stop:g}",
+         "print t1_s t2_s t_stop_s",
+         f"meas tran ileak0 avg i(vdd) from={t1 - SETTLE:g} to={t1:g}"]
+    for k, (t0, t_end) in enumerate(((t1, t2), (t2, t_stop)), start=1):
         m.append(f"meas tran q{k} integ i(vdd) from={t0 - GUARD:g} to={t_end - GUARD:g}")
         m.append(f"meas tran ileak{k} avg i(vdd) from={t_end - GUARD - SETTLE:g} "
                  f"to={t_end - GUARD:g}")
@@ -154,11 +190,11 @@ def point_measures(spec, corner):
                      f"to={t_end - GUARD:g}")
     for out in spec.outputs:
         o = out.lower()
-        for k, t0 in enumerate((T1, T2, T_STOP)):
+        for k, t0 in enumerate((t1, t2, t_stop)):
             m.append(f"meas tran lvl{k}_{o} avg v({out}) from={t0 - SETTLE:g} to={t0:g}")
 
         # crossings at 20, 50 and 80% of each edge's own settled swing
-        for k, t0 in ((1, T1), (2, T2)):
+        for k, t0 in ((1, t1), (2, t2)):
             a, b = f"lvl{k - 1}_{o}", f"lvl{k}_{o}"
             for pct in (config.SLEW_PCT[0], config.DELAY_PCT, config.SLEW_PCT[1]):
                 m.append(f"let th = {a} + {pct / 100} * ({b} - {a})")

@@ -13,20 +13,21 @@ LIMITS = os.path.join("signoff", "evencurrent.limits.toml")
 EXTRACTED = os.path.join("build", "extracted")
 
 # Input slew axes (ns), uneven, by the kind of input. Each ends past every transition that a
-# library output of its kind gives anywhere in its own tables (ev_cml_drv_x1 at a 0.5 ns input
-# and 40 fF gives 0.482 ns at ss), so a chain of library cells never leaves the axes; a CMOS
-# axis starts under the kit's inv_1 at ff (12 to 14 ps).
-SLEWS_CML = (0.016, 0.03, 0.06, 0.1, 0.2, 0.3, 0.5)
-SLEWS_CMOS = (0.008, 0.045, 0.13, 0.25, 0.5)
+# library output of its kind gives anywhere in its own tables (ev_cml_drv_x1 at a 0.6 ns input
+# and 40 fF gives 0.561 ns at ss), so a chain of library cells never leaves the axes; a CMOS
+# axis starts under the kit's inv_1 at ff (12 to 14 ps). The points are placed so that the
+# tables lie within BETWEEN_REL of ngspice in the middle of every interval.
+SLEWS_CML = (0.016, 0.03, 0.06, 0.1, 0.2, 0.3, 0.45, 0.6)
+SLEWS_CMOS = (0.008, 0.045, 0.13, 0.3, 0.5)
 
 # load axes (pF); cells that drive lines take the wide one
 LOADS = (0.001, 0.003, 0.006, 0.01)
 LOADS_WIDE = (0.001, 0.003, 0.006, 0.015, 0.04)
 WIDE = ("ev_cml2cmos_x1", "ev_cml_drv_x1")
 
-# the characteriser's own check between grid points: 5%, or 2 ps where that is more
-BETWEEN_REL = 0.05
-BETWEEN_ABS = 0.002
+# the characteriser's own check between grid points: 3%, or 1 ps where that is more
+BETWEEN_REL = 0.03
+BETWEEN_ABS = 0.001
 
 
 def check_axes(slews, loads):
@@ -36,10 +37,11 @@ def check_axes(slews, loads):
             raise EvError(f"the {name} axis {list(axis)} is not 4 or more rising points above 0")
 
 
-def between_point(slews, loads):
-    """The check point between grid points: the middle of each axis's middle interval."""
-    i, j = len(slews) // 2 - 1, len(loads) // 2 - 1
-    return (slews[i] + slews[i + 1]) / 2, (loads[j] + loads[j + 1]) / 2, i, j
+def between_points(slews, loads):
+    """The check points between grid points: the middle of every slew interval at the middle
+    of every load interval, as (slew, load, i, j) with i and j the intervals' first points."""
+    return [((slews[i] + slews[i + 1]) / 2, (loads[j] + loads[j + 1]) / 2, i, j)
+            for i in range(len(slews) - 1) for j in range(len(loads) - 1)]
 
 
 # the kit's thresholds: delays at 50%, slews from 20% to 80%
@@ -122,6 +124,15 @@ class CellSpec:
 
     def input_kind(self):
         return "cml" if self.cml_inputs else "cmos"
+
+    def driver_output(self, pin):
+        """The output whose edge drives the input pin in a block: an x1 stage's Y drives a true
+        CML input, its Y_N a complement, the kit's buffer's X a CMOS input."""
+        if pin not in self.inputs:
+            raise EvError(f"{self.name} has no input {pin}")
+        if pin not in self.cml_inputs:
+            return "X"
+        return "Y_N" if pin.endswith("_N") else "Y"
 
     def input_levels(self, pin, corner):
         """(low, high) of an input at a corner, from its stated levels with the corner's vdd

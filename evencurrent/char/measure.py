@@ -6,7 +6,7 @@ import re
 from ..errors import EvError
 from . import benches, config
 
-POINT = re.compile(r"^@point slew=(\d+) load=(\d+)\s*$")
+POINT = re.compile(r"^@(point|between) slew=(\d+) load=(\d+)\s*$")
 VALUE = re.compile(r"^(\w+)\s*=\s*([-+]?[0-9.]+(?:[eE][-+]?\d+)?)(?:\s|$)")
 FAILED = re.compile(r"^\s*meas\s+tran\s+(\w+)\s.*failed!")
 
@@ -15,8 +15,9 @@ LEAST_SWING = 0.05
 
 
 def blocks(text, where):
-    """{(slew, load) or "between": {measure: value}} and the bias block's values from an
-    ngspice log;
+    """{(slew, load) or ("between", slew, load): {measure: value}} and the bias block's values
+    from an ngspice log, slew and load being indices of grid points or of the intervals that
+    begin at them;
     a failed measure, a missing end marker or a line after a marker that is neither a value
     nor ngspice's own chatter fails, naming where."""
     points = {}
@@ -27,10 +28,8 @@ def blocks(text, where):
         s = line.strip()
         m = POINT.match(s)
         if m:
-            current = points.setdefault(tuple(int(g) for g in m.groups()), {})
-            continue
-        if s == "@between":
-            current = points.setdefault("between", {})
+            key = (int(m.group(2)), int(m.group(3)))
+            current = points.setdefault(key if m.group(1) == "point" else ("between", *key), {})
             continue
         if s == "@bias":
             bias = current = {}
@@ -76,7 +75,8 @@ def energies(values, spec, vdd, load_f, where):
     that switch in it: the supply's energy over the edge's window, less the leakage of the
     state it ends in, less a full-rail C VDD^2 for each output that rises (the Liberty
     convention, which a flow's C VDD^2 / 2 a toggle of every net then cancels)."""
-    windows = (benches.T2 - benches.T1, benches.T_STOP - benches.T2)
+    t1, t2, t_stop = _need(values, ["t1_s", "t2_s", "t_stop_s"], where)
+    windows = (t2 - t1, t_stop - t2)
     out = {}
     for k in (1, 2):
         q, i_end = _need(values, [f"q{k}", f"ileak{k}"], where)
@@ -190,32 +190,55 @@ def interpolate(table, slews, loads, s, c):
 
 
 def between(points, spec, arcs, slews, loads, vdd, where):
-    """The check between grid points: each arc's delays and transitions interpolated from its
-    tables against the run at config.between_point, within BETWEEN_REL or BETWEEN_ABS;
-    returns [{related, output, kind, table_ns, ngspice_ns}], or fails naming the worst."""
-    values = points.get("between")
-    if values is None:
-        raise EvError(f"{where}: the ngspice log has no run between grid points")
-    s, c, _, _ = config.between_point(slews, loads)
+    """The check between grid points: at the middle of every slew interval and every load
+    interval, each arc's delays and transitions interpolated from its tables against the run
+    there, within BETWEEN_REL or BETWEEN_ABS; returns [{related, output, kind, slew_ns,
+    load_pf, table_ns, ngspice_ns}], or fails naming the worst."""
     out = []
-    for a in arcs:
-        at = f"{where}, arc {a['related']} to {a['output']} between grid points"
-        p = point(values, spec, a["related"], a["output"], vdd, c * 1e-12, at)
-        for edge_name in ("rise", "fall"):
-            delay, slew, _ = p[edge_name]
-            for kind, sim in ((f"cell_{edge_name}", delay), (f"{edge_name}_transition", slew)):
-                out.append({"related": a["related"], "output": a["output"], "kind": kind,
-                            "table_ns": interpolate(a[kind], slews, loads, s, c),
-                            "ngspice_ns": sim * 1e9})
-    bad = [r for r in out if abs(r["table_ns"] - r["ngspice_ns"])
-           > max(config.BETWEEN_REL * abs(r["ngspice_ns"]), config.BETWEEN_ABS)]
+    for s, c, i, j in config.between_points(slews, loads):
+        values = points.get(("between", i, j))
+        if values is None:
+            raise EvError(f"{where}: the ngspice log has no run between grid points at slew "
+                          f"{s * 1e3:.1f} ps, load {c * 1e3:.2f} fF")
+        for a in arcs:
+            at = (f"{where}, arc {a['related']} to {a['output']} between grid points at slew "
+                  f"{s * 1e3:.1f} ps, load {c * 1e3:.2f} fF")
+            p = point(values, spec, a["related"], a["output"], vdd, c * 1e-12, at)
+            for edge_name in ("rise", "fall"):
+                delay, slew, _ = p[edge_name]
+                for kind, sim in ((f"cell_{edge_name}", delay),
+                                  (f"{edge_name}_transition", slew)):
+                    out.append({"related": a["related"], "output": a["output"], "kind": kind,
+                                "slew_ns": s, "load_pf": c,
+                                "table_ns": interpolate(a[kind], slews, loads, s, c),
+                                "ngspice_ns": sim * 1e9})
+    bad = [r for r in out if excess(r) > 1]
     if bad:
-        r = max(bad, key=lambda r: abs(r["table_ns"] - r["ngspice_ns"]))
-        raise EvError(f"{where}: between grid points (slew {s * 1e3:.1f} ps, load "
-                      f"{c * 1e3:.2f} fF) the tables give {r['kind']} of {r['related']} to "
-                      f"{r['output']} as {r['table_ns'] * 1e3:.2f} ps and ngspice "
-                      f"{r['ngspice_ns'] * 1e3:.2f} ps, beyond {config.BETWEEN_REL:.0%} or "
-                      f"{config.BETWEEN_ABS * 1e3:g} ps ({len(bad)} of {len(out)} figures)")
+        r = max(bad, key=excess)
+        raise EvError(f"{where}: between grid points (slew {r['slew_ns'] * 1e3:.1f} ps, load "
+                      f"{r['load_pf'] * 1e3:.2f} fF) the tables give {r['kind']} of "
+                      f"{r['related']} to {r['output']} as {r['table_ns'] * 1e3:.2f} ps and "
+                      f"ngspice {r['ngspice_ns'] * 1e3:.2f} ps, beyond "
+                      f"{config.BETWEEN_REL:.0%} or {config.BETWEEN_ABS * 1e3:g} ps "
+                      f"({len(bad)} of {len(out)} figures)")
+    return out
+
+
+def excess(record):
+    """How far a check between grid points lies from ngspice, in units of its bound: over 1
+    fails."""
+    bound = max(config.BETWEEN_REL * abs(record["ngspice_ns"]), config.BETWEEN_ABS)
+    return abs(record["table_ns"] - record["ngspice_ns"]) / bound
+
+
+def worst_between(records):
+    """{(related, output): the record of the arc that lies furthest from ngspice against its
+    bound}."""
+    out = {}
+    for r in records:
+        key = (r["related"], r["output"])
+        if key not in out or excess(r) > excess(out[key]):
+            out[key] = r
     return out
 
 

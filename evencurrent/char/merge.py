@@ -6,12 +6,13 @@ import os
 from .. import library
 from ..errors import EvError
 from ..views import liberty
-from . import config, table
+from . import config, drivers, table
 
 LIB_DIR = os.path.join("build", "views", "lib")
 TABLE_DIR = os.path.join("build", "views", "tables")
 VERILOG_DIR = os.path.join("build", "views", "verilog")
 COMMAND = "python -m evencurrent.char"
+DRIVERS = "drivers"
 
 PARTS = ("lib", "tables", "verilog")
 
@@ -90,6 +91,21 @@ def specify_point(piece):
     return tuple(point)
 
 
+def waveform_names(by_cell):
+    """{Liberty name: (output, edge)} of the driver waveforms that the pieces' pins name; a
+    name that no driver edge gives fails."""
+    known = {drivers.liberty_name(o, e): (o, e) for o in drivers.NAMES for e in ("rise", "fall")}
+    out = {}
+    for cell, p in sorted(by_cell.items()):
+        for pin, names in sorted(p.get("waveforms", {}).items()):
+            for name in names.values():
+                if name not in known:
+                    raise EvError(f"{cell}'s pin {pin} names the driver waveform {name}, which "
+                                  f"no driver edge gives: characterise it again")
+                out[name] = known[name]
+    return out
+
+
 def specify(piece):
     """[(related, output, rise ns, fall ns)] from a piece's tables."""
     i, j = SPECIFY_AT
@@ -114,9 +130,14 @@ def merge(root, corners, parts=PARTS):
     for corner in corners if "lib" in parts else ():
         ps = pieces(root, corner, sorted(cells))
         check_coverage(specs, ps, corner)
+        edges = read_piece(root, DRIVERS, corner)
+        if edges is None:
+            raise EvError(f"no driver edges at {corner}: run `{COMMAND} --all --corners "
+                          f"{corner}`")
         name = f"evencurrent_{corner}"
         texts[os.path.join(root, LIB_DIR, name + ".lib")] = liberty.library(
-            name, all_corners[corner], ps, areas, functions, COMMAND, directions)
+            name, all_corners[corner], ps, areas, functions, COMMAND, directions, edges,
+            waveform_names(ps))
     if "tables" in parts:
         # the table holds every corner whose Magic pieces are all there
         rows = []
