@@ -11,6 +11,7 @@ set_input_transition 0.03 [get_ports data_in]
 # data_out into the kit's sg13g2_buf_1 (2.3 fF) and its wire; load axis 1 to 40 fF
 set_load 0.004 [get_ports data_out]
 
-# Limit slews to the end of the Liberty's slew axes. Without a limit OpenSTA reports an
-# undefined one, and the flow's final report stops on it.
+# Limit slews to the end of the shorter of the Liberty's slew axes, the CMOS inputs' 0.5 ns
+# (the CML inputs' ends at 0.6 ns). Without a limit OpenSTA reports an undefined one, and the
+# flow's final report stops on it.
 set_max_transition 0.5 [current_design]

@@ -134,7 +134,8 @@ T5: the axes' spacing and CI time with a third corner
 
     Cover: uneven axes by the kind of input (``evencurrent/char/config.py``); the
     characteriser's own check at one point between grid points of every arc within 5% or 2 ps
-    (``tests/test_char.py::test_between_check_holds_tables_to_5_percent``); a check that every
+    (then within 5%; since the fourth review at the middle of every interval within 3%,
+    ``tests/test_char.py::test_between_check_holds_tables_to_3_percent``); a check that every
     transition a library output gives lies inside the axes it drives
     (``::test_coverage_takes_the_slowest_cml_output_in_either_order``); CI's time with three
     corners in ``doc/ci.md`` (14 min 18 s on 2 cores).
@@ -172,8 +173,15 @@ F3: one edge shape for every pin
     Finding: the straight ramp, or one ``[models] waveform`` for every pin and corner, is not the
     edge that a library cell or a kit cell gives.
 
-    Cover: not built (``plan:view:driver_waveform``). Every input is still driven by a straight
-    ramp between its levels.
+    Cover: each corner's Liberty carries the edges of an x1 output (Y and Y_N, rising and
+    falling) and of the kit's sg13g2_buf_1 as ``normalized_driver_waveform`` groups, named on
+    each input pin, measured on the extracted netlists by the characteriser; the characteriser
+    and signoff's arcs check drive every input by them, and no ``[models] waveform`` is set.
+    Against a real driver at one grid point at tt (``pytest -s
+    tests/test_driver_waveform.py``, commit abb6a31) the buffer's waveform lies within 0.2%;
+    the x1 waveforms lie within 2.3% at the real driver's timing, but a real x1 stage's A_N
+    crosses 6 to 7 ps after its A, which the tables do not hold, so the pair's arcs miss by
+    -7.9 to +4.0% (``miss:test:driver_waveform_lag``).
 
 F4: the dynamic cells' own levels
     Finding: a dynamic cell's outputs precharge to VDD and discharge one side, so their low level
@@ -187,6 +195,6 @@ F5: the band against the 5% budget
     check allows.
 
     Cover: the rows' band is 5 mV. Measured on ev_cml_inv_x1 at ss with its inputs 5 mV over and
-    under ``swing`` (``python tests/cases/swing_band/band.py``, commit e4579b0): its tables move by
-    0.33% on average over 224 entries and by at most 1.9%, at a 500 ps input edge, and signoff's
-    arcs figures by at most 1.0%.
+    under ``swing`` (``python tests/cases/swing_band/band.py``, commit abb6a31): its tables move by
+    0.43% on average over 256 entries and by at most 1.9%, at a 600 ps input edge, and signoff's
+    arcs figures by at most 0.7%.

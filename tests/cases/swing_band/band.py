@@ -46,7 +46,8 @@ def tables(step_mv, piece):
     with open(os.path.join(root, "signoff", "evencurrent.toml"), "w") as f:
         f.write(config(step_mv).split("\n", 1)[1])
     os.makedirs(os.path.join(root, "build"))
-    shutil.copytree(os.path.join("build", "extracted"), os.path.join(root, "build", "extracted"))
+    for folder in ("extracted", "kit_extracted", os.path.join("char", "drivers")):
+        shutil.copytree(os.path.join("build", folder), os.path.join(root, "build", folder))
     print(f"band.py: python -m evencurrent.char {CELL} --corners {CORNER} in {root}", flush=True)
     if char.main([CELL, "--corners", CORNER, "--no-merge"], root=os.path.abspath(root)) != 0:
         sys.exit("band.py: the characterisation failed")

@@ -80,8 +80,8 @@ What the characteriser had to show, and the test or run that shows it.
 | liberty and arcs pass for every logic cell at tt, ss and ff | signoff's `liberty` and `arcs` in `make test` | covered |
 | lib/ committed and compared | `[[rebuilt]]` of lib/*.lib | covered |
 | energy by the Liberty convention; report_power at two activities | `tests/test_char_second_look.py::test_report_power_of_a_cml_chain_is_its_tail_currents` (totals 0.4% apart, within 0.2% of four tail currents times VDD from a second simulation) | covered |
-| one CML and one CMOS energy entry against a hand calculation within 30% | `::test_cml_output_energy_is_half_a_full_rail_cv2` (-7.31 and -7.06 fJ against -7.20 fJ at commit e4579b0), `::test_cmos_output_energy_grows_by_cv2_with_its_load` (20.14 fJ against 20.16 fJ from 1 to 15 fF at commit e4579b0) | covered |
-| one delay against the swing bench's | `tests/test_bench_second_look.py::test_liberty_delay_is_the_swing_benchs_stage_delay` (46.5 ps against 48.0 ps, Liberty of commit e4579b0) | covered |
+| one CML and one CMOS energy entry against a hand calculation within 30% | `::test_cml_output_energy_is_half_a_full_rail_cv2` (-7.32 and -7.07 fJ against -7.20 fJ at commit abb6a31), `::test_cmos_output_energy_grows_by_cv2_with_its_load` (20.14 fJ against 20.16 fJ from 1 to 15 fF at commit abb6a31) | covered |
+| one delay against the swing bench's | `tests/test_bench_second_look.py::test_liberty_delay_is_the_swing_benchs_stage_delay` (49.2 ps against 48.0 ps, Liberty of commit abb6a31) | covered |
 | parsers, grid, garbled and truncated logs, missing netlist, bad cell or corner, leakage states in both orders | `tests/test_char.py` | covered |
 | the fixtures' bias from the locked corners' `vtail` and `vbias` | `tests/test_char.py::test_bias_pins_take_each_corners_params` | covered |
 
@@ -131,7 +131,7 @@ The review's own cases (T1 to T5) are in `doc/design_review.rst`.
 | row vtail_ripple | bench `swing`: 6.67, 6.40 and 7.08 mV (commit 2ec625d); 6.52, 6.20 and 7.02 mV with the two-stage ev_cmos2cml_x1 (commit e4579b0) | met |
 | three corners: liberty, arcs and logic at tt, ss and ff; `lib/evencurrent_ff.lib`; the table's ff rows | `signoff run signoff/evencurrent.toml` in `make test`; `[[rebuilt]]` of lib/ and tables/; `tests/test_char.py::test_corners_merged_in_either_order_give_the_same_files` | covered |
 | slew axes past every transition a library cell gives an input, uneven, a CMOS axis from 8 ps | `evencurrent/char/config.py`; the merge's own check, `tests/test_char.py::test_coverage_takes_the_slowest_cml_output_in_either_order`, `::test_coverage_holds_a_cmos_output_to_the_cmos_axis`, `::test_built_tables_stay_inside_their_axes`; `::test_the_axes_in_use_are_uneven_and_reach_the_slowest_line` | covered |
-| a point between grid points of every arc against ngspice within 5% | the characteriser's run at `config.between_point`; `tests/test_char.py::test_between_check_holds_tables_to_5_percent` (4.9% and 5.1% either way), `::test_between_check_takes_2_ps_for_short_delays`, `::test_between_check_without_its_run_fails`; 0.2 to 3.5% on the built cells (`doc/spec.md`) | covered |
+| a point between grid points of every arc against ngspice within 5% | the characteriser's runs between grid points, since the fourth review at the middle of every interval within 3% (section "Fourth review" below); `tests/test_char.py::test_between_check_holds_tables_to_3_percent`, `::test_between_check_takes_1_ps_for_short_delays`, `::test_between_check_without_its_run_fails` | covered |
 | the block's SDC at the axis end; OpenSTA on the routed block with its SPEF: no max-slew violation, no pin past an axis | `block/constraint.sdc`; `block/check_block.py timing` in `make block`; `tests/test_block.py::test_block_meets_slew_and_capacitance_limits`, `::test_block_is_timed_within_the_axes` at tt, ss and ff, with cases a picosecond and a tenth of a femtofarad past each end | covered; `miss:view:slew_range` removed |
 | ev_term's pins are inputs; the termination counted once | ev_term's pins A and A_N are inputs; ev_cml_drv_x1's fixture holds ev_term's resistance alone (`tests/test_block_line.py::test_fixture_resistance_is_ev_terms` at tt, ss and ff within 0.5%, refusing 1.1 times); ev_term's capacitance taken with its pins in antiphase (`tests/test_char.py::test_termination_capacitance_counts_its_pair_coupling_twice`); a pair's coupling capacitance grounded twice for STA (`tests/test_block.py::test_pair_coupling_goes_to_ground_twice_on_both_nets_in_either_order`) | covered |
 | OpenSTA's delay and slew of the terminated net against ngspice of the same extracted net within 5% | `tests/test_block_line.py::test_line_against_ngspice` and `::test_line_as_sta_models_against_ngspice` at tt and ss | see `signoff/pending` |
@@ -157,10 +157,24 @@ the named tests were run there and failed, and the copy was thrown away.
 | one level for the library | rows cmos2cml_swing_match (bench `swing`) and term_swing_match (bench `term_swing`) in `signoff/evencurrent.toml`, met at every corner by a two-stage ev_cmos2cml_x1 and a 1.88 um pair in ev_cml_drv_x1 (`doc/spec.md`, section "One CML level"); `tests/test_bench_measures.py::test_converter_swing_error_is_its_own_outputs_mean_swing` (unequal edges in both orders), `::test_swing_error_without_the_converters_output_fails`, `::test_term_swing_takes_the_least_and_the_greatest_of_four_edges` (its error just past -5 mV) | met |
 | characterised again at tt, ss and ff | `make`; signoff's liberty (112 items), arcs (198) and logic (47) pass at three corners with the levels at the corners' swing (`signoff run signoff/evencurrent.toml`, commit e4579b0) | covered |
 | leakage at each corner's VDD | `tests/test_char.py::test_logic_cell_leakage_is_its_tail_current_times_the_corners_vdd` and `::test_static_cell_leakage_is_its_current_times_the_corners_vdd` at ss and ff (50 uA times VDD within 2%). Shown: `vdd = 1.2` in `characterise` and in the static run's measure fails all four (60.0 against 54.0 and 66.0 uW) | covered |
-| the check between grid points, each edge and output its own | `::test_between_check_takes_each_edge_and_output_its_own` (Y 40/60 ps, Y_N 50/70 ps, unequal slews), `::test_between_check_fails_tables_of_the_other_edge_or_output`. Shown: the rise figure taken for both edges, and Y read for both outputs, each fails | covered |
-| the between run's load and slew in their units | `::test_deck_runs_each_grid_point_and_the_between_point_at_its_slew_and_load` at each corner, every logic cell, in ps and fF. Shown: the between load scaled by 1e-15 (0.0045 against 4.5 fF) and the grid slew by 1e-12 each fail | covered |
+| the check between grid points, each edge and output its own | `::test_between_check_takes_each_edge_and_output_its_own` (Y 40/60 ps, Y_N 50/70 ps, unequal slews), `::test_between_check_fails_tables_of_the_other_edge_or_output`. Shown: the rise figure taken for both edges, and Y read for both outputs, each fails, on commit e4579b0 and again, with a check point in every interval, on commit abb6a31 | covered |
+| the between run's load and slew in their units | `::test_deck_runs_each_grid_point_and_the_between_points_at_their_slew_and_load` at each corner, every logic cell, in ps and fF. Shown (on the test's first form, which read the runs' slew parameter): the between load scaled by 1e-15 (0.0045 against 4.5 fF) and the grid slew by 1e-12 each fail | covered |
 | the coverage check on fall transitions | `::test_coverage_takes_a_fall_transition_past_the_axis` (a picosecond either side of the axis end, CML and CMOS). Shown: rise_transition read alone fails all three cases | covered |
-| every arc and figure between grid points in the built pieces | `::test_built_tables_stay_inside_their_axes` asks for each arc's four figures once, finite, positive and within the bound. Shown: one figure dropped from the between list fails | covered |
+| every arc and figure between grid points in the built pieces | `::test_built_tables_stay_inside_their_axes` asks for each arc's four figures once, finite, positive and within the bound. Shown: one figure dropped from the between list fails, on commit e4579b0 and again on commit abb6a31 | covered |
 | each side of the whole-node hand estimate on its own | `tests/test_bench_second_look.py::test_step_driven_delay_of_each_output_is_0p69_rc_of_its_own_node` (Y 38.9 against 39.5 ps, Y_N 44.8 against 45.5 ps at commit e4579b0). Shown: half of Y's next-input part moved to Y_N's, which leaves the mean unchanged and passes the mean's test, fails it (38.9 against 31.2 ps) | covered |
 | names of figures | `doc/spec.md`, section "Delay figures"; the measured table's text and headings name the run of each column, the Verilog views' comment and the Liberty headers are written from the same constants as their figures (`tests/test_figure_names.py`) | covered |
 | review tables | `doc/design_review.rst`, section "Fourth review"; this section | covered |
+
+The fourth review's second part: input edges shaped as the library's drivers give them, and
+tables true between their points.
+
+| item | covered by | status |
+|---|---|---|
+| the driver's edge: an x1 output's and sg13g2_buf_1's edges measured at each corner, normalised to their swing and 20 to 80% time | `evencurrent/char/drivers.py`, run first by `python -m evencurrent.char` into build/char/drivers/CORNER/; `tests/test_drivers.py` (a straight and an RC edge against their hand figures, two edges of unequal time constants in both orders, a missing level, levels out of order, an edge 1 mV either side of not switching, a log cut short or with a failed measure) | covered |
+| the Liberty's `normalized_driver_waveform` groups named per pin; signoff's arcs check drives each pin by them, with no `[models] waveform` | `evencurrent/views/liberty.py`; signoff's liberty (112 items) and arcs (162 items) pass at tt, ss and ff (`signoff run signoff/evencurrent.toml`, commit abb6a31); OpenSTA and Yosys read the files without a warning (`tests/test_figure_names.py`) | covered |
+| the characteriser drives each pin with the same shape, its edges spaced by the shape's length | `evencurrent/char/benches.py`; `tests/test_char.py::test_deck_runs_each_grid_point_and_the_between_points_at_their_slew_and_load` (every run's rising and falling edge at its slew, every load) | covered |
+| each shape within 5% of its real driver | `tests/test_driver_waveform.py`: sg13g2_buf_1's within 0.2%; the x1 waveforms within 2.3% at the real driver's timing, and -7.9 to +4.0% with a pair's middles together as signoff drives them (`miss:test:driver_waveform_lag`) | buf_1 met; x1 listed |
+| corner order | `python -m evencurrent.check.corners`; `tests/test_corner_order.py` (an inversion each way, unequal entries in both orders, 0.1 ps past and equal, eleven bad inputs); on the built Liberty 27 cell_rise entries, explained by the stage's DC offset (`tests/test_corner_inversions.py`, `miss:corner:ev_cml_inv_x1`, `miss:corner:ev_cml_drv_x1`) | listed |
+| between points where the block works: the middle of every interval, the worst per arc, axis points until within 3% | `config.between_points`, `measure.between` and `measure.worst_between`; `tests/test_char.py::test_between_check_fails_one_interval_past_3_percent` (3.1% fails and 2.9% passes at three intervals), `::test_worst_between_takes_the_larger_miss_in_either_order`; the CMOS axis's points moved to 130, 300 and 500 ps and the CML axis extended to 450 and 600 ps; the worst on the built cells is 2.5% (`doc/spec.md`, section "Characterisation") | covered |
+| characterised again with the drivers' shapes | `make`; liberty, arcs and logic pass at tt, ss and ff; lib/, tables/, verilog/ and the figures of `doc/spec.md` at commit abb6a31 | covered |
+| the terminated line timed with the same edges | `tests/test_block_line.py` drives the line's ngspice runs with the Liberty's waveforms at OpenSTA's slews (`miss:test:line_sta`, `miss:test:line_model_slew`) | covered, with listed misses |

@@ -112,14 +112,14 @@ the x1 pair. Both earlier figures are those of the cells of commit 582d790 in th
 commit e4579b0.
 
 How much a 5 mV error in the input swing moves the tables was measured on ev_cml_inv_x1 at ss
-with `python tests/cases/swing_band/band.py` (commit e4579b0). It characterises the cell again
+with `python tests/cases/swing_band/band.py` (commit abb6a31). It characterises the cell again
 with its inputs swinging 5 mV more and 5 mV less than `swing`, and runs signoff's arcs check with
 those levels against the Liberty of `swing`.
 
-| input swing | tables against the Liberty, mean over 224 entries | largest | signoff's arcs check, 8 figures |
+| input swing | tables against the Liberty, mean over 256 entries | largest | signoff's arcs check, 8 figures |
 |---|---|---|---|
-| `swing` + 5 mV | 0.33% | -1.88% (A to Y rise delay at 500 ps, 1 fF) | at most 0.49% |
-| `swing` - 5 mV | 0.32% | +1.85% (the same entry) | at most 1.02% |
+| `swing` + 5 mV | 0.43% | -1.92% (A to Y rise delay at 600 ps, 1 fF) | at most 0.71% |
+| `swing` - 5 mV | 0.42% | +1.89% (the same entry) | at most 0.62% |
 
 The band of 5 mV therefore costs at most about 2% of a delay, at the slowest input edges, and
 under 1% at the grid points that signoff's arcs check picks.
@@ -284,22 +284,23 @@ What the flow leaves out, and why:
   coupling capacitor between a net and its complement (NAME and NAME_n) to ground on both nets
   at twice its value.
 
-The SDC limits every slew to the end of the Liberty's slew axes, 0.5 ns, gives data_in a 30 ps
+The SDC limits every slew to 0.5 ns, the end of the shorter slew axis, gives data_in a 30 ps
 transition (what the kit's sg13g2_buf_1 gives on this net at tt, 26 to 33 ps) and data_out a
 4 fF load. `block/check_block.py timing`, the last step of `make block`, runs OpenSTA on the
 routed netlist with its SPEF and fails on a max-slew or max-capacitance violation and on any pin
 timed past either end of its tables' axes. At tt, ss and ff
-(`pytest -s tests/test_block.py -k within_the_axes`, commit e4579b0) there is no violation, and
-every pin lies inside its axes: the slews run from 30.1 ps (input_converter/A) to 201.6 ps
+(`pytest -s tests/test_block.py -k within_the_axes`, commit abb6a31) there is no violation, and
+every pin lies inside its axes: the slews run from 30.1 ps (input_converter/A) to 220.6 ps
 (driver/A_N at ss), the loads from 3.1 fF (stage3/Y at ss) to 12.0 fF (driver/Y_N at ff).
 
 OpenSTA's delays and slews of the terminated line (driver/A and A_N to output_converter/A and
-A_N) are compared with ngspice of the same extracted line, its wire from the SPEF, at tt and ss
-(`pytest -s tests/test_block_line.py`, commit e4579b0): 10 of 16 figures agree within 5%, and
-the line as OpenSTA models it agrees within 5% in 14 of 16. The rest are listed misses
-(`miss:test:line_sta`, `miss:test:line_table_slew`, `miss:test:line_model_delay`). The worst is
-driver/A_N's falling delay, 16% long in OpenSTA, which takes A_N's slew alone where the pair
-moves on the difference of A and A_N.
+A_N) are compared with ngspice of the same extracted line, its wire from the SPEF, at tt and ss,
+the driver's inputs shaped by the Liberty's driver waveforms at OpenSTA's slews
+(`pytest -s tests/test_block_line.py`, commit abb6a31): 10 of 16 figures agree within 5%, and
+the line as OpenSTA models it agrees within 5% in 15 of 16. The rest are listed misses
+(`miss:test:line_sta`, `miss:test:line_model_slew`). The worst is driver/A_N's falling delay,
+17% long in OpenSTA, which takes A_N's slew alone where the pair moves on the difference of A
+and A_N.
 
 `make block` fills every metal. ORFS's density_fill fills Metal1 to Metal5 in the core with the
 rules of `block/metal_fill.json`. A hook, `block/metal_fill.tcl`, fills each margin strip around
@@ -328,26 +329,31 @@ that `signoff extract` writes, with the cell's signoff fixture, levels and bias 
 | item | how |
 |---|---|
 | bias | VTAIL and VBIAS held by sources at the corner's `vtail` and `vbias`, the levels ev_bias_rep gives |
-| slew axis of a CML input | 16, 30, 60, 100, 200, 300 and 500 ps (20 to 80%) |
-| slew axis of a CMOS input | 8, 45, 130, 250 and 500 ps |
+| slew axis of a CML input | 16, 30, 60, 100, 200, 300, 450 and 600 ps (20 to 80%) |
+| slew axis of a CMOS input | 8, 45, 130, 300 and 500 ps |
 | load axis | 1, 3, 6 and 10 fF; 1, 3, 6, 15 and 40 fF for ev_cml2cmos_x1 and ev_cml_drv_x1; on every output at once |
 | input levels | a CML input from VDD less the corner's `swing` to VDD, a CMOS input from 0 to VDD |
-| input | a straight ramp between the pin's levels; the complement of a pair moves opposite at the same time |
+| input edge | the waveform of the output that drives the pin in a block (section "Driver waveforms"), scaled to the grid's slew, between the pin's levels; the complement of a pair moves opposite, each edge's middle at the same time, as signoff's arcs check drives a pair; each edge starts once the last window's levels are taken and the next begins 1.2 ns after the longest edge ends |
 | delay, transition | from the input's 50% to the output's 50%, and the output's 20 to 80%, of each edge's own settled swing |
-| check between grid points | one more transient in the middle of each axis's middle interval (80 ps and 4.5 fF for a CML input, 87.5 ps and 4.5 fF for a CMOS one): every arc's delays and transitions, interpolated from the tables as STA does, must lie within 5% (or 2 ps, where that is more) of it, or the run fails |
+| check between grid points | one more transient in the middle of every slew interval at the middle of every load interval (21 for ev_cml_inv_x1, 28 for ev_cml_drv_x1 and ev_cml2cmos_x1, 12 for ev_cmos2cml_x1): every arc's delays and transitions, interpolated from the tables as STA does, must lie within 3% (or 1 ps, where that is more) of it, or the run fails |
 | check of the axes | every transition that a library output gives anywhere in its tables must lie inside the slew axis of each input of its kind, CML or CMOS, or the merge fails |
+| corner order | `python -m evencurrent.check.corners` lists every delay and transition entry where ss is faster than tt or ff slower than tt (section "Corner order") |
 | input capacitance | the charge the pin's source gives over an edge, over the pin's swing, at the first grid point |
 | leakage | the supply's power in each legal state; the cell's figure is their mean |
 | energy | the supply's energy over an edge, less the leakage of the state it ends in, less a full-rail C VDD^2 for each output that rises, shared equally by the outputs that switch |
 | cells with no logic | their supply's power at rest, and each input's capacitance from its admittance at 1 GHz, the complement of a pair driven in antiphase; ev_term's pins rest at VDD |
 
-The axes are uneven because the tables bend most at small slews. The points were chosen from a
-dense run of the logic cells over 17 slews and 10 loads, which the project does not keep; what
-holds them is the check between grid points above and signoff's arcs check, which compares the
-tables with ngspice at grid points and at the bends it finds. Each
-input's axis ends past every transition that a library output of its kind gives anywhere in its
-own tables: ev_cml_drv_x1 at a 0.5 ns input and 40 fF reaches 0.482 ns at ss (commit e4579b0),
-and a chain of library cells therefore never leaves the axes. A CMOS input's axis starts under the 12 to 14 ps
+The axes are uneven because the tables bend most at small slews. The points were first chosen
+from a dense run of the logic cells over 17 slews and 10 loads, which the project does not keep.
+What holds them now is the check between grid points above, at the middle of every interval, and
+signoff's arcs check, which compares the tables with ngspice at grid points and at the bends it
+finds. With the driver waveforms the CMOS axis's interval from 250 to 500 ps missed by 3.5% at ss
+(ev_cmos2cml_x1's rise transition at 375 ps and 2 fF), so its points became 130, 300 and 500 ps.
+Each input's axis ends past every transition that a library output of its kind gives anywhere in
+its own tables: ev_cml_drv_x1 at a 0.6 ns input and 40 fF reaches 0.561 ns at ss (commit
+abb6a31), and a chain of library cells therefore never leaves the axes. The shaped edges took
+that transition past the former end of 0.5 ns (0.508 ns), so the CML axis ends at 0.6 ns, with
+450 ps between. A CMOS input's axis starts under the 12 to 14 ps
 that the kit's inv_1 gives at ff. Each input pin carries `max_transition` at its axis' end, and
 each output `max_capacitance` at its load axis' end, so that a flow reports a net that leaves them.
 
@@ -367,27 +373,27 @@ The energy is negative for a CML output. A flow's power report adds C VDD^2 / 2 
 toggle, and this figure cancels it, so the report gives the tail currents' constant power at any
 activity. OpenSTA's `report_power` of four ev_cml_inv_x1 in a chain gives 215.0 uW at an input
 activity of 0.1 and 214.0 uW at 1.0, against four tail currents times VDD
-(`pytest -s tests/test_char_second_look.py -k report_power`, commit e4579b0).
+(`pytest -s tests/test_char_second_look.py -k report_power`, commit abb6a31).
 
-Figures at commit e4579b0 (`make`, then read from build/char/CELL/CORNER/piece.json): delay at
+Figures at commit abb6a31 (`make`, then read from build/char/CELL/CORNER/piece.json): delay at
 the specify point (30 ps and 3 fF for a CML input, 45 ps and 3 fF for a CMOS one), rising and
-falling output, ps; input capacitance, fF; leakage, uW; the largest difference between the tables
-and ngspice at the check between grid points.
+falling output, ps; input capacitance, fF; leakage, uW; between grid points, the figure that lies
+furthest from ngspice against its bound, with where it lies.
 
 | cell | corner | delay | input capacitance | leakage | between grid points |
 |---|---|---|---|---|---|
-| ev_cml_inv_x1 | tt | A to Y 41.1/37.5, A_N to Y_N 45.3/41.7 | A 2.69, A_N 3.12 | 53.7 | 1.1% |
-| ev_cml_inv_x1 | ss | A to Y 46.0/43.3, A_N to Y_N 50.5/47.9 | A 2.64, A_N 3.07 | 38.3 | 1.1% |
-| ev_cml_inv_x1 | ff | A to Y 37.0/33.3, A_N to Y_N 40.7/37.0 | A 2.75, A_N 3.19 | 73.6 | 1.5% |
-| ev_cmos2cml_x1 | tt | A to Y 148.6/161.9, A to Y_N 160.3/151.9 | A 2.66 | 107.5 | 0.7% |
-| ev_cmos2cml_x1 | ss | A to Y 194.8/210.3, A to Y_N 203.7/197.3 | A 2.58 | 76.5 | 0.5% |
-| ev_cmos2cml_x1 | ff | A to Y 120.2/132.1, A to Y_N 131.3/123.6 | A 2.74 | 147.1 | 1.0% |
-| ev_cml2cmos_x1 | tt | A to Y 196.8/172.2 | A 1.55, A_N 4.46 | 77.9 | 0.2% |
-| ev_cml2cmos_x1 | ss | A to Y 242.4/226.7 | A 1.59, A_N 4.32 | 53.1 | 0.2% |
-| ev_cml2cmos_x1 | ff | A to Y 165.1/134.6 | A 1.51, A_N 4.58 | 110.1 | 0.3% |
-| ev_cml_drv_x1 | tt | A to Y 25.5/24.0, A_N to Y_N 27.8/25.8 | A 4.15, A_N 4.60 | 107.7 | 3.2% |
-| ev_cml_drv_x1 | ss | A to Y 28.4/27.4, A_N to Y_N 31.1/29.5 | A 4.06, A_N 4.51 | 77.0 | 3.1% |
-| ev_cml_drv_x1 | ff | A to Y 22.7/21.6, A_N to Y_N 25.2/23.3 | A 4.27, A_N 4.72 | 147.3 | 2.1% |
+| ev_cml_inv_x1 | tt | A to Y 42.6/41.2, A_N to Y_N 46.9/45.1 | A 2.69, A_N 3.12 | 53.7 | +1.8% (fall_transition, 45 ps, 2 fF) |
+| ev_cml_inv_x1 | ss | A to Y 48.0/47.3, A_N to Y_N 52.8/51.7 | A 2.64, A_N 3.07 | 38.3 | +1.8% (fall_transition, 45 ps, 2 fF) |
+| ev_cml_inv_x1 | ff | A to Y 38.0/36.9, A_N to Y_N 41.9/40.4 | A 2.75, A_N 3.19 | 73.6 | +2.1% (fall_transition, 45 ps, 2 fF) |
+| ev_cmos2cml_x1 | tt | A to Y 154.1/165.8, A to Y_N 164.2/157.0 | A 2.66 | 107.5 | -1.0% (cell_fall, 215 ps, 2 fF) |
+| ev_cmos2cml_x1 | ss | A to Y 203.6/216.6, A to Y_N 210.0/205.6 | A 2.59 | 76.5 | +2.3% (rise_transition, 400 ps, 2 fF) |
+| ev_cmos2cml_x1 | ff | A to Y 122.5/133.8, A to Y_N 133.1/125.7 | A 2.75 | 147.1 | -0.9% (cell_fall, 87.5 ps, 2 fF) |
+| ev_cml2cmos_x1 | tt | A to Y 199.4/173.7 | A 1.55, A_N 4.46 | 77.9 | +0.8% (rise_transition, 45 ps, 27.5 fF) |
+| ev_cml2cmos_x1 | ss | A to Y 245.5/228.6 | A 1.59, A_N 4.32 | 53.1 | +0.6% (fall_transition, 150 ps, 10.5 fF) |
+| ev_cml2cmos_x1 | ff | A to Y 167.2/135.9 | A 1.51, A_N 4.58 | 110.1 | +1.1% (fall_transition, 525 ps, 27.5 fF) |
+| ev_cml_drv_x1 | tt | A to Y 25.8/26.2, A_N to Y_N 28.4/28.4 | A 4.15, A_N 4.60 | 107.7 | +2.3% (fall_transition, 150 ps, 27.5 fF) |
+| ev_cml_drv_x1 | ss | A to Y 29.4/30.3, A_N to Y_N 32.3/32.9 | A 4.05, A_N 4.51 | 77.0 | +2.0% (fall_transition, 150 ps, 27.5 fF) |
+| ev_cml_drv_x1 | ff | A to Y 23.0/23.3, A_N to Y_N 25.3/25.3 | A 4.27, A_N 4.72 | 147.3 | +2.5% (fall_transition, 150 ps, 27.5 fF) |
 | ev_bias_rep | tt / ss / ff | | | 164.5 / 106.5 / 250.4 | |
 
 With VTAIL at ev_bias_rep's level an x1 cell draws 44.8 uA at tt, where the fixed 0.74 V source
@@ -401,6 +407,82 @@ current into its PMOS gain stage's gate, and ev_cmos2cml_x1 passes through two C
 its inverters, drawing two tail currents. ev_cml_drv_x1's inputs load their net 1.5 times as
 much as an x1 cell's, the price of the 1.88 um pair that lets an x1 swing steer its doubled
 current.
+
+### Driver waveforms
+
+A CML input in a block is driven by an x1 stage's output, whose edge is an RC edge with a long
+tail, and ev_cmos2cml_x1's A by a kit cell. Each input is characterised, and judged by signoff's
+arcs check, with the edge of the output that drives it, not with a straight ramp. At each corner
+the characteriser first measures, on the extracted netlists:
+
+| waveform | measured on | drives |
+|---|---|---|
+| `ev_x1_y_rise`, `ev_x1_y_fall` | Y of stage 3 of the x1 chain of bench `swing` (ev_cmos2cml_x1, five ev_cml_inv_x1, ev_cml2cmos_x1) at 500 MHz, loaded by stage 4 | every true CML input (A) |
+| `ev_x1_y_n_rise`, `ev_x1_y_n_fall` | Y_N of the same stage | every complement (A_N) |
+| `sg13g2_buf_1_rise`, `sg13g2_buf_1_fall` | the kit's sg13g2_buf_1, extracted by `signoff extract` and driven by another, driving ev_cmos2cml_x1's A | ev_cmos2cml_x1's A |
+
+Each edge is normalised to its swing and to its 20 to 80% time. The times at which it crosses
+5% to 99% of its swing are measured; its start and end are extrapolated from the two points next
+to them, because an edge leaves one level and nears the other slowly. Each corner's Liberty
+carries the six as `normalized_driver_waveform` groups, their times scaled to the ends of the
+slew axes, and names them on each input pin with `driver_waveform_rise` and
+`driver_waveform_fall`. signoff's arcs check drives each pin by the waveform that the Liberty
+names, with a pair's two edges crossing their middles at the same time, and the characteriser
+drives its runs the same way. The measured edges (commit abb6a31, build/char/drivers/CORNER/):
+
+| waveform | tt | ss | ff | middle, end (units of the 20 to 80% time from the start), tt |
+|---|---|---|---|---|
+| x1 Y rise | 110.6 ps | 147.1 ps | 92.1 ps | 0.92, 3.56 |
+| x1 Y fall | 99.9 ps | 136.9 ps | 82.9 ps | 0.74, 3.72 |
+| x1 Y_N rise | 118.6 ps | 155.8 ps | 99.8 ps | 0.88, 3.57 |
+| x1 Y_N fall | 110.2 ps | 146.8 ps | 92.9 ps | 0.71, 3.62 |
+| sg13g2_buf_1 rise | 19.7 ps | 30.5 ps | 13.3 ps | 0.80, 4.37 |
+| sg13g2_buf_1 fall | 17.9 ps | 28.6 ps | 12.2 ps | 0.89, 4.56 |
+
+How close each waveform comes to its real driver was measured at one grid point of each cell at
+tt, 3 fF on each output (`pytest -s tests/test_driver_waveform.py`, commit abb6a31). The real
+driver is an extracted x1 stage behind an x1 stage and ev_cmos2cml_x1, or the extracted
+sg13g2_buf_1 behind another, with a capacitor on each driven net that brings its edges to the
+grid's slew (200 ps for ev_cml_inv_x1, 45 ps for ev_cmos2cml_x1). The same cell is then driven by
+the Liberty's waveform and by a straight ramp, each at the real edges' own slews:
+
+| arc at tt | real driver: delay, slew | waveform, middles together | straight ramp | waveform at the real driver's timing |
+|---|---|---|---|---|
+| ev_cml_inv_x1, A to Y fall | 59.5, 148.9 ps | -7.0%, -0.3% | -9.6%, -1.8% | -2.0%, -0.5% |
+| ev_cml_inv_x1, A to Y rise | 53.2, 156.9 ps | -7.9%, +0.3% | -11.3%, +3.0% | -1.7%, +0.6% |
+| ev_cml_inv_x1, A_N to Y_N fall | 57.2, 153.3 ps | +4.0%, -0.6% | +1.0%, -2.8% | -2.3%, -0.3% |
+| ev_cml_inv_x1, A_N to Y_N rise | 51.3, 160.1 ps | +3.8%, +0.5% | +0.0%, +2.8% | -2.1%, +0.4% |
+| ev_cmos2cml_x1, A to Y fall | 164.0, 92.1 ps | -0.2%, -0.0% | -2.6%, +0.1% | the same as middles together |
+| ev_cmos2cml_x1, A to Y rise | 156.3, 96.8 ps | -0.1%, -0.0% | -3.6%, +0.3% | |
+| ev_cmos2cml_x1, A to Y_N fall | 159.2, 95.9 ps | -0.1%, +0.0% | -3.3%, -0.1% | |
+| ev_cmos2cml_x1, A to Y_N rise | 162.4, 104.3 ps | -0.2%, -0.1% | -2.6%, +0.1% | |
+
+The kit buffer's waveform lies within 0.2% of the real buffer. The x1 waveforms lie within 2.3% of
+the real x1 stage when each input crosses its middle where the real driver's does. The real x1
+stage's A_N crosses its middle 6.4 to 7.3 ps after its A, because its Y_N carries more load than
+its Y, while signoff's arcs check, and the characteriser with it, crosses a pair's two edges
+together, so the tables hold no such offset. The arc of the early input (A) then reads 7 to 8% fast and that of the late one
+(A_N) 4% slow (`miss:test:driver_waveform_lag` in `signoff/pending`). A straight ramp misses by
+up to 11%.
+
+### Corner order
+
+`python -m evencurrent.check.corners --tt LIB --ss LIB --ff LIB` lists every delay and transition
+entry of the three Liberty files where ss is faster than tt or ff slower than tt. On the Liberty
+of commit abb6a31 it lists 27 entries, all cell_rise of ev_cml_inv_x1 (10) and ev_cml_drv_x1
+(17) at input edges of 300 to 600 ps, all ss faster than tt, the largest ev_cml_drv_x1's A to Y at
+600 ps and 1 fF (9.9 ps at ss against 16.0 ps at tt). No ff entry is slower than tt.
+
+The entries hold the cells' behaviour. A DC sweep of the stage's differential input shows that Y stands at
+the middle of its two settled levels at +7.8 mV at tt, +14.2 mV at ss and +6.6 mV at ff, not at
+0 V. A falling A passes that point before its own middle, so a rising Y comes early by the offset
+over the rate at which the pair's input moves, and a falling Y as late. With a slow edge the
+rate is low and the offset counts most, and at ss the offset is largest and the swing smallest.
+Half of cell_fall less cell_rise at 600 ps and 1 fF is 8.8, 19.0 and 6.5 ps at tt, ss and ff,
+against 8.7, 18.9 and 6.5 ps by that hand figure; ev_cml_drv_x1 gives 8.6, 18.0 and 6.6 ps
+against 8.5, 17.9 and 6.5 ps (`pytest -s tests/test_corner_inversions.py`, commit abb6a31). The
+27 entries stand in `signoff/pending` as `miss:corner:ev_cml_inv_x1` and
+`miss:corner:ev_cml_drv_x1`.
 
 ## Measured table
 
@@ -419,21 +501,22 @@ comes from.
 
 Four delays of ev_cml_inv_x1 at tt appear in this project, each under its own name. They differ
 in the input edge and the load, and none of them stands in for another. Figures at commit
-e4579b0.
+abb6a31.
 
 | name | where | conditions | A to Y at tt |
 |---|---|---|---|
 | delay at fan-out one (FO1) | `tables/measured.md`, column "delay, FO1, 20 ps edges" | the cell alone, its inputs driven by an ideal 20 ps edge (20 to 80%) at the corner's swing, each output loaded by one ev_cml_inv_x1 input; from the input's 50% to the output's 50% of its own settled swing, the mean of both edges | 35.3 ps |
-| Liberty delay | `lib/evencurrent_tt.lib`, the tables of the arc | a straight ramp of the given slew at the corner's swing into a capacitor; at 20 ps and 2.69 fF (A's pin capacitance) | 37.8 ps, interpolated |
-| specify delay | `verilog/ev_cml_inv_x1.v` | the Liberty tables' entry at 30 ps and 3 fF (45 ps and 3 fF for a CMOS input) | 41.1 ps rising, 37.5 ps falling |
+| Liberty delay | `lib/evencurrent_tt.lib`, the tables of the arc | the driver waveform of the given slew at the corner's swing, into a capacitor; at 20 ps and 2.69 fF (A's pin capacitance) | 39.5 ps, interpolated |
+| specify delay | `verilog/ev_cml_inv_x1.v` | the Liberty tables' entry at 30 ps and 3 fF (45 ps and 3 fF for a CMOS input) | 42.6 ps rising, 41.2 ps falling |
 | stage delay in a chain | bench `swing`, figure `delay_ps`, row delay_stretch | stage 3 of the chain, driven by stage 2's own edge and loaded by stage 4, at the differential outputs' zero crossings, the mean of both edges | 48.0 ps |
 
-The FO1 delay and the Liberty delay at the same input edge and an equal capacitance differ by
-7%. Their loads differ, the next cell's input in one and a capacitor of that input's charge over
-its swing in the other; what part of the 7% each difference of the two runs makes was not
-measured. The stage delay in a chain is the longest of the four, and its input edges are those of
-a CML stage, 100 to 144 ps at the four inverters' inputs in the routed block at tt, against the
-20 ps of the FO1 run.
+The FO1 delay and the Liberty delay at the same slew and an equal capacitance differ by 12%.
+Their edges differ, a straight one in the FO1 run and the x1 waveform in the Liberty, and so do
+their loads, the next cell's input in one and a capacitor of that input's charge over its swing
+in the other; what part of the 12% each difference makes was not measured. With the straight
+ramp the characteriser used before, the two differed by 7% (commit e4579b0). The stage delay in
+a chain is the longest of the four, and its input edges are those of a CML stage, 110 to 146 ps
+at the four inverters' inputs in the routed block at tt, against the 20 ps of the FO1 run.
 
 `python -m evencurrent.char CELL --corners tt,ss,ff --pex klayout-pex` extracts the cell (and its
 fan-out-one and fixture cells) with klayout-pex's 2.5D engine into build/kpex/ and adds the
@@ -441,9 +524,9 @@ table's `kpex` rows beside the `magic` ones; it never touches the Liberty or the
 which always come from signoff's netlist. kpex writes no `pre_layout`, so the characteriser sets
 `pre_layout=0` on every MOS device, orders the ports by the schematic's names, and merges kpex's
 substrate net `sub!` into VSS, as the schematic and Magic have it. `make` runs it for
-ev_cml_inv_x1 at tt. There, at commit e4579b0 (`make`, then `tables/measured.md`), kpex gives a
+ev_cml_inv_x1 at tt. There, at commit abb6a31 (`make`, then `tables/measured.md`), kpex gives a
 14% shorter delay at fan-out one (30.3 ps against 35.3 ps), an 18% higher toggle rate (3.33
-against 2.83 GHz) and a 4% shorter delay at 10 fF (78.2 against 81.6 ps), where the external load
+against 2.83 GHz) and a 4% shorter delay at 10 fF (80.0 against 83.4 ps), where the external load
 dominates. kpex finds 6.08 fF of capacitance in the whole cell against Magic's 11.61 fF, 0.99 fF
 against 1.40 fF on Y and 1.36 fF against 1.88 fF on Y_N (`pytest -s tests/test_kpex.py -k
 like_magic`). Much of the gap is Magic's capacitance to the rppd bodies' floating nets, which kpex
