@@ -386,9 +386,9 @@ def project_copy(tmp_path, netlists=True):
 def ramp_edges(root):
     """Driver edges of straight ramps at every corner, recorded as measured on the project's
     netlists, so that the characteriser takes them and measures none."""
-    hashes = {os.path.basename(n): char.sha256(n) for n in drivers.netlists(str(root))}
     edge = {"slew_s": 1e-10, "times": RAMP}
-    for corner in config.corners(ROOT):
+    for corner, c in config.corners(ROOT).items():
+        hashes = char.drivers_key(c, drivers.netlists(str(root)), os.environ["PDK_ROOT"])
         path = root / "build" / "char" / merge.DRIVERS / corner / char.PIECE
         path.parent.mkdir(parents=True, exist_ok=True)
         path.write_text(json.dumps({
@@ -900,3 +900,21 @@ def test_coverage_takes_a_fall_transition_past_the_axis(cell, kind, corner):
                                       f"{(end + 0.001) * 1e3:.1f} ps, past the "
                                       f"{end * 1e3:g} ps end of .*'s {kind.upper()} input axis"):
         merge.check_coverage(specs, fall_coverage_pieces(specs, {cell: end + 0.001}), corner)
+
+
+def test_run_prints_each_arcs_worst_between_grid_points(tmp_path):
+    """The line a run prints for each arc: the figure furthest from ngspice against its bound,
+    of two unequal misses given in either order."""
+    records = []
+    for kind, table in (("cell_rise", 0.0612), ("fall_transition", 0.0824)):
+        records.append({"related": "A", "output": "Y", "kind": kind, "slew_ns": 0.045,
+                        "load_pf": 0.002, "table_ns": table,
+                        "ngspice_ns": 0.06 if kind == "cell_rise" else 0.08})
+    for order in (records, records[::-1]):
+        path = tmp_path / "piece.json"
+        path.write_text(json.dumps({"between": order}))
+        assert char.worst_lines(str(path)) == [
+            "A to Y: worst between grid points fall_transition +3.0% (82.4 against 80.0 ps) at "
+            "45 ps, 2 fF"]
+    path.write_text(json.dumps({"static": True}))
+    assert char.worst_lines(str(path)) == []

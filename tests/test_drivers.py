@@ -112,3 +112,25 @@ def test_built_driver_edges_at_every_corner():
                 assert low < shape["slew_s"] * 1e12 < high, (corner, output, edge)
                 print(f"{corner} {output} {edge}: 20 to 80% in {shape['slew_s'] * 1e12:.1f} ps,"
                       f" half swing at {f[0.5]:.3f}, 99% at {f[0.99]:.3f} of it")
+
+
+def test_edges_are_kept_only_for_the_same_netlists_and_deck(tmp_path, monkeypatch):
+    """The key under which measured edges are taken again: the same for a copy of the
+    netlists elsewhere, different when a netlist or the deck changes."""
+    from evencurrent.char import __main__ as char
+    corner = config.corners(ROOT)["tt"]
+    paths = []
+    for k, root in enumerate((tmp_path / "one", tmp_path / "two")):
+        folder = root / "build"
+        folder.mkdir(parents=True)
+        copies = []
+        for name in ("ev_cml_inv_x1.spice", "sg13g2_buf_1.spice"):
+            (folder / name).write_text(f"* {name}\n")
+            copies.append(str(folder / name))
+        paths.append(copies)
+    key = char.drivers_key(corner, paths[0], "/opt/pdk")
+    assert key == char.drivers_key(corner, paths[1], "/opt/pdk")
+    (tmp_path / "two" / "build" / "sg13g2_buf_1.spice").write_text("* changed\n")
+    assert key != char.drivers_key(corner, paths[1], "/opt/pdk")
+    monkeypatch.setattr(drivers, "SOURCE_EDGE", 40e-12)
+    assert key != char.drivers_key(corner, paths[0], "/opt/pdk")

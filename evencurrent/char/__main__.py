@@ -64,7 +64,7 @@ def run_drivers(corner, root, pdk_root):
     os.makedirs(folder, exist_ok=True)
     piece = os.path.join(folder, PIECE)
     netlists = drivers.netlists(root)
-    hashes = {os.path.basename(n): sha256(n) for n in netlists}
+    hashes = drivers_key(corner, netlists, pdk_root)
     old = merge.read_piece(root, merge.DRIVERS, corner["name"])
     if old is not None and old.get("netlists") == hashes:
         return piece
@@ -80,6 +80,18 @@ def run_drivers(corner, root, pdk_root):
               "shapes": drivers.shapes(drivers.parse(log, where), where), "netlists": hashes}
     library.write_text(piece, json.dumps(result, indent=1, sort_keys=True) + "\n")
     return piece
+
+
+def drivers_key(corner, netlists, pdk_root):
+    """What the driver edges of a corner are measured from: each netlist's hash and the deck's,
+    its paths cut to their names, so that a copy of the project with the same netlists and
+    deck takes the edges that are there."""
+    text = drivers.deck(corner, netlists, pdk_root)
+    for n in netlists:
+        text = text.replace(n, os.path.basename(n))
+    key = {os.path.basename(n): sha256(n) for n in netlists}
+    key["deck.sp"] = hashlib.sha256(text.encode()).hexdigest()
+    return key
 
 
 def waveforms(spec, shapes):
@@ -190,6 +202,20 @@ def characterise(log, spec, corner, slews, loads, where):
     }
 
 
+def worst_lines(path):
+    """Each arc's figure between grid points that lies furthest from ngspice against its
+    bound, from the piece at path, one line an arc; none for a cell with no logic."""
+    with open(path) as f:
+        piece = json.load(f)
+    out = []
+    for (rel, o), r in sorted(measure.worst_between(piece.get("between", [])).items()):
+        out.append(f"{rel} to {o}: worst between grid points {r['kind']} "
+                   f"{100 * (r['table_ns'] / r['ngspice_ns'] - 1):+.1f}% "
+                   f"({r['table_ns'] * 1e3:.1f} against {r['ngspice_ns'] * 1e3:.1f} ps) at "
+                   f"{r['slew_ns'] * 1e3:g} ps, {r['load_pf'] * 1e3:g} fF")
+    return out
+
+
 def sha256(path):
     with open(path, "rb") as f:
         return hashlib.sha256(f.read()).hexdigest()
@@ -286,10 +312,14 @@ def main(argv=None, root=config.ROOT):
             for fut in concurrent.futures.as_completed(futures):
                 s, c = futures[fut]
                 try:
-                    print(f"char: {s.name} at {c['name']}: {os.path.relpath(fut.result(), root)}",
+                    path = fut.result()
+                    print(f"char: {s.name} at {c['name']}: {os.path.relpath(path, root)}",
                           flush=True)
                 except EvError as e:
                     errors.append(str(e))
+                    continue
+                for line in worst_lines(path):
+                    print(f"char:   {line}", flush=True)
         if errors:
             raise EvError("; ".join(sorted(errors)))
         if not args.no_merge:

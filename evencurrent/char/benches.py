@@ -47,7 +47,7 @@ def _spans(waveforms):
     return lead, lead + max(f[-1] - f[middle] for f in shapes)
 
 
-def point_times(spec, waveforms, slew_s):
+def point_times(waveforms, slew_s):
     """(T1, T2, T_STOP) of a transient at an input slew: each window starts where the first
     input starts to move and lasts GAP beyond the last input's end."""
     _, length = _spans(waveforms)
@@ -60,7 +60,7 @@ def pwl_points(spec, corner, waveforms, pin, slew_s):
     and fall in the second, the complements the other way, each with its own waveform and
     every edge's middle at the same time."""
     lo, hi = spec.input_levels(pin, corner)
-    t1, t2, _ = point_times(spec, waveforms, slew_s)
+    t1, t2, _ = point_times(waveforms, slew_s)
     lead = _spans(waveforms)[0] * slew_s
     rises = pin == spec.driver()
     w = waveforms[pin]
@@ -129,7 +129,7 @@ def deck(spec, corner, netlists, pdk_root, slews, loads, caps_file, waveforms, t
             lines.append(f"alter @v{pin.lower()}[pwl] = [ {pwl_text(points)} ]")
         for o in spec.outputs:
             lines.append(f"alter cl_{o.lower()} = {c * 1e-12:g}")
-        times = point_times(spec, waveforms, s * 1e-9)
+        times = point_times(waveforms, s * 1e-9)
         lines += [f"tran 1p {times[2]:g} 0 2p", f"echo {marker}"]
         lines += point_measures(spec, corner, times)
 

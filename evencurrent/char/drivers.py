@@ -21,8 +21,8 @@ T_EDGE = 0.1e-9 + 3 * PERIOD
 SOURCE_EDGE = 30e-12
 SETTLE = 0.1e-9
 
-# {waveform: (node, edge)}: the x1 stage's outputs in the chain and the second buffer's
-# output; the chain's stage 3 inverts the source, so y3 falls after the source's rising edge
+# {output: (node, {edge: the half period it falls in})}: the x1 stage's outputs in the chain
+# and the second buffer's output; stage 3 inverts the source, so y3 falls in the first half
 EDGES = {
     "Y": ("y3", {"fall": 0, "rise": 1}),
     "Y_N": ("y3n", {"rise": 0, "fall": 1}),
@@ -56,7 +56,7 @@ def circuit(corner):
     corner's levels, and two of the kit's buffers in series driving ev_cmos2cml_x1's A."""
     p = corner.get("params", {})
     ramp = SOURCE_EDGE / 0.6
-    src = (f"pulse(0 {{vdd}} 0.1n {ramp:g} {ramp:g} {PERIOD / 2 - ramp:g} {PERIOD:g})")
+    src = f"pulse(0 {{vdd}} 0.1n {ramp:g} {ramp:g} {PERIOD / 2 - ramp:g} {PERIOD:g})"
     return [f"vtail VTAIL 0 {p['vtail']:g}", f"vbias VBIAS 0 {p['vbias']:g}",
             f"va a_cmos 0 {src}",
             "xin a_cmos a an VTAIL VBIAS VDD VSS ev_cmos2cml_x1",
@@ -72,11 +72,11 @@ def circuit(corner):
             "xload b2 lo lo_n VTAIL VBIAS VDD VSS ev_cmos2cml_x1"]
 
 
-def deck(corner, netlists, pdk_root):
+def deck(corner, paths, pdk_root):
     """One ngspice session: the circuit, then for each waveform's two edges its settled levels
     and the times at which it crosses each of MEASURED."""
     lines = [f"* char: driver edges at {corner['name']}",
-             *benches.circuit(None, corner, netlists, pdk_root), *circuit(corner),
+             *benches.circuit(None, corner, paths, pdk_root), *circuit(corner),
              ".control", f"tran 0.5p {T_EDGE + PERIOD + 0.05e-9:g} 0 0.5p", "echo @drivers"]
     for name, (node, edges) in EDGES.items():
         for edge, k in edges.items():
