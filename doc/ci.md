@@ -7,23 +7,26 @@ which are not drawn yet (`plan:doc:ci_full` in signoff/pending).
 ## Last landing
 
 Run: `.ci/run` on a clean clone with an empty HOME, pinned to 2 cores (`taskset -c 6,7`), on
-commit 0d901ab, 2026-12-20 (total 4 min 11 s wall clock). The clone sat beside the lock, so
+commit 2bac833, 2026-12-20 (total 5 min 31 s wall clock). The clone sat beside the lock, so
 signoff's lock check compared it (2 of 2 items passed).
 
 | step | time |
 |---|---|
 | setup (`make setup`: build/venv and build/kpex-venv, the packages from PyPI, the project) | 9 s |
-| build (`make all`: cells, views, signoff extract, the characterisation of 8 cells at 3 corners on 2 workers, one kpex extraction and its table run, template check) | 59 s |
-| routed block (`make block`: OpenROAD-flow-scripts with metal fill to the final GDS, its check and its timing at tt) | 17 s |
-| unit tests (379 passed, 10 listed misses as xfail; pytest) | 53 s |
-| `signoff run signoff/evencurrent.toml` | 105 s |
-| of which, as signoff printed each check's time (checks run side by side): spec 69 s, arcs 64 s, logic 64 s, faults 36 s, abutment 22 s, routed 16 s, drc 6 s, lvs 2 s, pex 2 s | |
+| build (`make all`: cells, views, signoff extract of the cells and of the kit's sg13g2_buf_1, the driver edges at 3 corners, the characterisation of 8 cells at 3 corners on 2 workers, one kpex extraction and its table run, template check) | 104 s |
+| routed block (`make block`: OpenROAD-flow-scripts with metal fill to the final GDS, its check and its timing at tt) | 16 s |
+| unit tests (430 passed, 11 listed misses as xfail; pytest) | 95 s |
+| `signoff run signoff/evencurrent.toml` | 100 s |
+| of which, as signoff printed each check's time (checks run side by side): spec 66 s, logic 62 s, arcs 58 s, faults 34 s, routed 24 s, abutment 21 s, drc 18 s, lvs 1 s, pex 1 s | |
 | parametric variants (`make parametric`: 20 cells through drc, lvs and lef) | 7 s |
-| total | 4 min 11 s |
+| total | 5 min 31 s |
 
-The landing before (commit 5cd811e) took 14 min 18 s on 2 cores of another machine of the same
-kind: build 197 s, block 66 s, unit tests 149 s, signoff 386 s. The two runs' steps and counts
-are close (the same eight cells at three corners, five faults, 41 more unit tests now); the cause
-of the difference was not traced. A first run of the
-same change, on commit e4579b0, took 5 min 7 s on two other cores of this machine while other
-work ran beside it.
+The driver waveforms and the checks between grid points took the build from 59 s to 104 s
+against the run on commit 0d901ab (4 min 11 s): every input edge now lasts as long as its
+waveform, and each cell runs one more transient in every interval of its axes, 12 to 28 more a
+corner. The unit tests grew from 53 s to 95 s, most of it the comparison with real drivers
+(`tests/test_driver_waveform.py`, 44 s on 2 cores).
+
+The landing before those (commit 5cd811e) took 14 min 18 s on 2 cores of another machine of the
+same kind: build 197 s, block 66 s, unit tests 149 s, signoff 386 s, with the same eight cells at
+three corners and five faults; the cause of that difference was not traced.
