@@ -918,3 +918,53 @@ def test_run_prints_each_arcs_worst_between_grid_points(tmp_path):
             "45 ps, 2 fF"]
     path.write_text(json.dumps({"static": True}))
     assert char.worst_lines(str(path)) == []
+
+
+def test_merge_without_driver_edges_fails(tmp_path):
+    root = built_pieces(tmp_path)
+    os.remove(merge.piece_path(str(root), merge.DRIVERS, "ss"))
+    with pytest.raises(EvError, match="no driver edges at ss"):
+        merge.merge(str(root), ["tt", "ss"])
+    assert not (root / merge.LIB_DIR).exists()
+
+
+def test_merge_refuses_a_pin_naming_an_unknown_waveform(tmp_path):
+    root = built_pieces(tmp_path)
+    path = merge.piece_path(str(root), CELL, "tt")
+    with open(path) as f:
+        p = json.load(f)
+    p["waveforms"]["A_N"]["fall"] = "ev_x1_y_m_fall"
+    with open(path, "w") as f:
+        json.dump(p, f)
+    with pytest.raises(EvError, match="ev_cml_inv_x1's pin A_N names the driver waveform "
+                                      "ev_x1_y_m_fall"):
+        merge.merge(str(root), ["tt"])
+    assert not (root / merge.LIB_DIR).exists()
+
+
+def test_liberty_names_each_inputs_waveform_and_holds_its_times(tmp_path):
+    """The merged Liberty at ss: each CML pin names its x1 output's waveforms, the converter's
+    A the buffer's, and each group's times at the axis's largest slew are the measured shape
+    times that slew, in ns."""
+    root = built_pieces(tmp_path)
+    merge.merge(str(root), ["ss"])
+    text = (root / merge.LIB_DIR / "evencurrent_ss.lib").read_text()
+    from evencurrent.views import liberty
+    lib = liberty.liberty_groups(text)[0]
+    names = {}
+    for _, cell, _, groups in (g for g in lib[3] if g[0] == "cell"):
+        for kind, pin, attributes, _ in groups:
+            if kind == "pin" and "driver_waveform_rise" in attributes:
+                names[cell, pin] = (attributes["driver_waveform_rise"],
+                                    attributes["driver_waveform_fall"])
+    assert names[CELL, "A"] == ("ev_x1_y_rise", "ev_x1_y_fall")
+    assert names[CELL, "A_N"] == ("ev_x1_y_n_rise", "ev_x1_y_n_fall")
+    assert names["ev_cmos2cml_x1", "A"] == ("sg13g2_buf_1_rise", "sg13g2_buf_1_fall")
+    edges = merge.read_piece(str(root), merge.DRIVERS, "ss")
+    groups = {g[2]["driver_waveform_name"]: g for g in lib[3]
+              if g[0] == "normalized_driver_waveform"}
+    slews = [float(x) for x in re.split(r"[\s,\"]+", groups["ev_x1_y_n_fall"][2]["index_1"]) if x]
+    rows = re.findall(r'"([^"]*)"', groups["ev_x1_y_n_fall"][2]["values"])
+    last = [float(x) * 1e3 for x in rows[-1].split(",")]
+    want = [slews[-1] * f * 1e3 for f in edges["shapes"]["Y_N"]["fall"]["times"]]
+    assert last == pytest.approx(want, abs=0.01)
