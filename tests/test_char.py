@@ -388,7 +388,8 @@ def ramp_edges(root):
     netlists, so that the characteriser takes them and measures none."""
     edge = {"slew_s": 1e-10, "times": RAMP}
     for corner, c in config.corners(ROOT).items():
-        hashes = char.drivers_key(c, drivers.netlists(str(root)), os.environ["PDK_ROOT"])
+        netlists = drivers.netlists(str(root))
+        hashes = char.drivers_key(drivers.deck(c, netlists, os.environ["PDK_ROOT"]), netlists)
         path = root / "build" / "char" / merge.DRIVERS / corner / char.PIECE
         path.parent.mkdir(parents=True, exist_ok=True)
         path.write_text(json.dumps({

@@ -6,8 +6,8 @@ import pytest
 
 from conftest import ROOT, ngspice
 from evencurrent.char import benches, config, drivers, merge
+from evencurrent.errors import EvError
 
-EXTRACTED = os.path.join(ROOT, config.EXTRACTED)
 PERIOD = 4e-9
 EDGE_AT = (0.1e-9 + 2 * PERIOD, 0.1e-9 + 2.5 * PERIOD)   # the source's edges that are timed
 SETTLED = 0.1e-9
@@ -25,11 +25,10 @@ CASES = {
 def prelude(corner):
     """Models, netlists, supplies and bias of a run at a corner."""
     p = corner["params"]
-    nets = [os.path.join(EXTRACTED, n + ".spice") for n in drivers.CML_CELLS]
-    nets.append(os.path.join(ROOT, drivers.KIT_EXTRACTED, drivers.KIT_DRIVER + ".spice"))
-    for n in nets:
-        if not os.path.isfile(n):
-            pytest.fail(f"{n} is missing: run `make all` before this test")
+    try:
+        nets = drivers.netlists(ROOT)
+    except EvError as e:
+        pytest.fail(f"{e}; run `make all` before this test")
     return [benches.header(corner, os.environ["PDK_ROOT"]).rstrip(),
             *[f".include {n}" for n in nets], "vdd VDD 0 {vdd}", "vss VSS 0 0",
             f"vtail VTAIL 0 {p['vtail']:g}", f"vbias VBIAS 0 {p['vbias']:g}"]

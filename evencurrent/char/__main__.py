@@ -64,7 +64,8 @@ def run_drivers(corner, root, pdk_root):
     os.makedirs(folder, exist_ok=True)
     piece = os.path.join(folder, PIECE)
     netlists = drivers.netlists(root)
-    hashes = drivers_key(corner, netlists, pdk_root)
+    deck = drivers.deck(corner, netlists, pdk_root)
+    hashes = drivers_key(deck, netlists)
     old = merge.read_piece(root, merge.DRIVERS, corner["name"])
     if old is not None and old.get("netlists") == hashes:
         return piece
@@ -73,7 +74,7 @@ def run_drivers(corner, root, pdk_root):
     with open(os.path.join(folder, ".spiceinit"), "w") as f:
         f.write(spiceinit(pdk_root))
     with open(os.path.join(folder, "deck.sp"), "w") as f:
-        f.write(drivers.deck(corner, netlists, pdk_root))
+        f.write(deck)
     where = f"the driver edges at {corner['name']}"
     log = ngspice(folder, root, where)
     result = {"cell": merge.DRIVERS, "corner": corner["name"], "levels": list(drivers.LEVELS),
@@ -82,11 +83,11 @@ def run_drivers(corner, root, pdk_root):
     return piece
 
 
-def drivers_key(corner, netlists, pdk_root):
+def drivers_key(deck, netlists):
     """What the driver edges of a corner are measured from: each netlist's hash and the deck's,
     its paths cut to their names, so that a copy of the project with the same netlists and
     deck takes the edges that are there."""
-    text = drivers.deck(corner, netlists, pdk_root)
+    text = deck
     for n in netlists:
         text = text.replace(n, os.path.basename(n))
     key = {os.path.basename(n): sha256(n) for n in netlists}
