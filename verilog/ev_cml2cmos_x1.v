@@ -6,7 +6,7 @@ module ev_cml2cmos_x1 (A, A_N, Y);
   input A;
   input A_N;
   output Y;
-  assign Y = A;
+  assign Y = A & ~A_N;
   // delays at tt, 30 ps input slew and 3 fF load, from python -m evencurrent.char
   specify
     (A => Y) = (0.0831, 0.0859);

@@ -12,8 +12,11 @@ VARIANTS = {"ev_cml2cmos_x1": {}}
 
 PINS = (("A", "INPUT"), ("A_N", "INPUT"), ("Y", "OUTPUT"), ("VTAIL", "INPUT"),
         ("VBIAS", "INPUT"), ("VDD", "INOUT"), ("VSS", "INOUT"))
-FUNCTION = {"Y": "A"}
-VERILOG = {"Y": "A"}
+# Y is 0 for A = A_N, at either level, so the function names both inputs; A_N moves only
+# against A in a block, so the one arc is A to Y
+FUNCTION = {"Y": "A & !A_N"}
+VERILOG = {"Y": "A & ~A_N"}
+ARCS = {"Y": "A"}
 DESCRIPTION = ("CML to CMOS: a differential stage with its tail on VTAIL and a PMOS mirror whose "
                "diode is on A_N's side, an inverter on A's drain; Y = A at full CMOS levels, Y = 0 "
                "for A = A_N")

@@ -33,6 +33,7 @@ PINS = (("A", "INPUT"), ("A_N", "INPUT"), ("Y", "OUTPUT"), ("Y_N", "OUTPUT"),
         ("VTAIL", "INPUT"), ("VBIAS", "INPUT"), ("VDD", "INOUT"), ("VSS", "INOUT"))
 FUNCTION = {"Y": "!A", "Y_N": "!A_N"}
 VERILOG = {"Y": "~A", "Y_N": "~A_N"}
+ARCS = {"Y": "!A", "Y_N": "!A_N"}
 DESCRIPTION = "current-mode inverter: NMOS pair, tail on VTAIL, rppd loads; Y = !A, Y_N = !A_N"
 NOTES = {"ev_cml_drv_x1": "drives a net that ev_term terminates, and no other"}
 

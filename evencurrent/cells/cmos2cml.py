@@ -17,6 +17,7 @@ PINS = (("A", "INPUT"), ("Y", "OUTPUT"), ("Y_N", "OUTPUT"), ("VTAIL", "INPUT"),
         ("VBIAS", "INPUT"), ("VDD", "INOUT"), ("VSS", "INOUT"))
 FUNCTION = {"Y": "A", "Y_N": "!A"}
 VERILOG = {"Y": "A", "Y_N": "~A"}
+ARCS = {"Y": "A", "Y_N": "!A"}
 DESCRIPTION = ("CMOS to CML: two inverters drive a CML stage, which drives an x1 CML stage "
                "(tails on VTAIL, rppd loads); Y = A, Y_N = !A at the CML swing")
 

@@ -115,10 +115,11 @@ class CellSpec:
         # the complement of each true input, driven opposite to it
         self.pairs = {p: p + "_N" for p in self.inputs if p + "_N" in self.inputs}
         self.arcs = []
-        for out, func in mod.FUNCTION.items():
+        # each output's arc, from one input, its sense by the inversion
+        for out, func in mod.ARCS.items():
             m = re.fullmatch(r"(!?)(\w+)", func)
             if not m or m.group(2) not in self.inputs:
-                raise EvError(f"{name}: function {out} = {func} is not one input or its inverse")
+                raise EvError(f"{name}: arc {out} = {func} is not one input or its inverse")
             self.arcs.append((m.group(2), out, "negative_unate" if m.group(1) else
                               "positive_unate"))
 

@@ -23,7 +23,7 @@ Liberty files hold every cell at tt, ss and ff (`lib/evencurrent_tt.lib`, `_ss`,
 | ev_cml_inv_x1 | Y = !A, Y_N = !A_N, resistive-load CML | A A_N, Y Y_N | 7 | 44.8 uA tail, 0.391 V swing |
 | ev_cml_drv_x1 | as ev_cml_inv_x1, for a net that ev_term terminates | A A_N, Y Y_N | 8 | 89.8 uA tail, 0.392 V swing across ev_term |
 | ev_cmos2cml_x1 | Y = A, Y_N = !A, CMOS in, CML out | A, Y Y_N | 17 | an x1 CML output, 0.391 V swing |
-| ev_cml2cmos_x1 | Y = A, CML in, CMOS out; Y = 0 for A = A_N = VDD | A A_N, Y | 9 | a CMOS output, 169.3 uA from VDD |
+| ev_cml2cmos_x1 | Y = A & !A_N, CML in, CMOS out: Y = A for complementary inputs, Y = 0 for A = A_N | A A_N, Y | 9 | a CMOS output, 169.3 uA from VDD |
 | ev_term | differential termination, one x1 load from each of A and A_N to VDD | A A_N | 6 | none |
 | ev_bias_rep | replica bias: drives VTAIL and VBIAS for the cells | none | 28 | the bias tracks |
 | ev_tap | substrate and well taps | none | 2 | none |

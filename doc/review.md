@@ -68,6 +68,7 @@ What the converters had to show, and the test or run that shows it.
 | fault cml2cmos_swapped (the differential stage's outputs exchanged in layout and schematic) fails logic | `[[fault]] cml2cmos_swapped`, `tests/faults/cml2cmos_swapped.patch` | caught |
 | the swing chain starts with ev_cmos2cml_x1 and ends with ev_cml2cmos_x1; the terminated net feeds ev_cml2cmos_x1 | `benches/swing.sp`, `benches/term_swing.sp` | covered |
 | a stated output for A = A_N = VDD, with mismatch (second design review, case 4) | bench `c2c_offset`, rows `c2c_equal`, `c2c_offset` (30 samples at tt) and their `_corners` rows; `tests/test_bench_measures.py::test_c2c_offset_is_the_drop_where_y_rises` (cases at 50 mV and 290 mV), `::test_c2c_offset_past_the_sweep_gives_no_figure` (310 mV), `::test_c2c_equal_inputs_with_a_negative_offset_read_high` | covered; behind a dynamic cell open (`review2:case4`) |
+| ev_cml2cmos_x1's Liberty function and Verilog model in all four input states | `tests/test_c2c_states.py`: the extracted cell on ev_bias_rep at tt, ss and ff against the built views, which state Y = A & !A_N | covered |
 | single-ended pins (A of ev_cmos2cml_x1, Y of ev_cml2cmos_x1) in the template check | `tests/test_template_check.py::test_true_pin_alone_is_single_ended`, `::test_single_ended_pin_off_the_grid_fails`, `::test_complement_pin_without_its_true_pin_fails` | covered |
 | VTAIL's ripple from the converters' edges | bench `swing` prints `vtail_pp_mv`; `tests/test_bench_measures.py::test_vtail_ripple_is_its_peak_to_peak_in_the_last_two_periods` | measured, no bound (`probe:bias:converter_kick`) |
 

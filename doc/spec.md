@@ -266,7 +266,7 @@ on VBIAS, ev_cmos2cml_x1 two, one for each of its CML stages.
 | cell | pins | function | circuit | size |
 |---|---|---|---|---|
 | ev_cmos2cml_x1 | A (CMOS); Y, Y_N (CML) | Y = A, Y_N = !A | two CMOS inverters (NMOS 0.5 um, PMOS 0.74 um, 0.13 um long) drive the pair of a first CML stage (the x1 circuit with 5.3 um load segments), whose outputs drive an x1 CML stage; the x1 inverter's own code draws both stages | 17 sites, 16.32 x 7.56 um |
-| ev_cml2cmos_x1 | A, A_N (CML); Y (CMOS) | Y = A | an NMOS pair (0.95 and 2.3 um in two fingers, 0.13 um long) with its tail on VTAIL (5 um, 0.5 um long, in three fingers); a PMOS mirror (2.7 and 2.97 um) whose diode hangs on A_N's drain, fed one x1 current by a PMOS on VBIAS (2 um, 0.5 um long); an inverter (NMOS 0.4 um, PMOS 2.9 um) on A's drain | 9 sites, 8.64 x 7.56 um |
+| ev_cml2cmos_x1 | A, A_N (CML); Y (CMOS) | Y = A & !A_N | an NMOS pair (0.95 and 2.3 um in two fingers, 0.13 um long) with its tail on VTAIL (5 um, 0.5 um long, in three fingers); a PMOS mirror (2.7 and 2.97 um) whose diode hangs on A_N's drain, fed one x1 current by a PMOS on VBIAS (2 um, 0.5 um long); an inverter (NMOS 0.4 um, PMOS 2.9 um) on A's drain | 9 sites, 8.64 x 7.56 um |
 
 The sizes are the LEF files' (`lef/`, commit e4579b0), the devices those of the extracted
 netlists.
@@ -303,6 +303,13 @@ c2c_offset --samples 30`; the 30 mismatch samples run at tt):
 The least sample, 34.9 mV, lies 1.6 sigma above zero, and the mean of the samples, 72.2 mV, 3.4
 sigma. The offset stays well under the least input swing of 0.30 V, so an input that swings 0.30 V
 still switches Y.
+
+The Liberty function and the Verilog model state Y = A & !A_N, so that a logic simulation gives Y =
+0 behind a precharged driver, as the cell does. The one timing arc is A to Y, positive unate,
+because A_N moves only against A in a block. `tests/test_c2c_states.py` holds the built views to
+the extracted cell: at tt, ss and ff it sets each of the four input states at the corner's CML
+levels, with VTAIL and VBIAS from ev_bias_rep and Y loaded by the kit's sg13g2_buf_1, and compares
+Y's operating point with both views.
 
 The bench measures the offset with A at VDD, where A_N's device works deep in triode: where Y
 crosses VDD / 2 at tt, A's gate stands 0.895 V above the pair's tail and the drains 382 mV (A) and
