@@ -136,6 +136,8 @@ command lines exit 2 on it.
   interpreter, called by its path) for klayout-pex's own venv.
 - OpenROAD-flow-scripts in `FLOW_HOME` (default /opt/orfs/flow) with the ihp-sg13g2 platform,
   and OpenSTA (`sta`), which a test of the Liberty's energies runs.
+- Icarus Verilog (`iverilog`, `vvp`), which runs the Verilog model of ev_cml2cmos_x1 in a test
+  of its four input states.
 - The package index (PyPI), from which `make setup` installs requirements.txt, uv and
   klayout-pex.
 
