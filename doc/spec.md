@@ -163,7 +163,8 @@ The halves' layout also took wiring off each output node, and the stage became f
 stage's delay and toggle rate, and the tries toward the stretch goals (`signoff sim
 signoff/evencurrent.toml swing` for the delay and `signoff sim signoff/evencurrent.toml toggle`
 for the rate, each try built by `make all`; the noise margin an estimate from a DC sweep of an
-extracted x1 stage loaded by another, no mismatch):
+extracted x1 stage loaded by another, no mismatch, by `build/venv/bin/python
+tests/cases/nm_estimate/margin.py`):
 
 | layout | delay tt, ss, ff (ps) | toggle tt, ss, ff (GHz) | swing rows | area (um2) | margin tt, ss, ff (mV) |
 |---|---|---|---|---|---|
@@ -188,6 +189,7 @@ eighth site. The stretch goals stay missed, 36.4 ps against 35 ps and 2.63 GHz a
 |---|---|---|---|
 | delay_stretch (stretch, gates nothing) | 36.4 ps at tt | <= 35 ps | `signoff sim signoff/evencurrent.toml swing --corner tt`, commit 8b8205e |
 | toggle_stretch (stretch, gates nothing) | 2.63 GHz at tt | >= 3.0 GHz | `signoff sim signoff/evencurrent.toml toggle --corner tt`, commit 8b8205e |
+| nm_min | missed by the built ev_cml_inv_x1: 146 mV at ss without mismatch; with 30 mismatch samples it fails at tt (2 of 30 under 150 mV, the least 137.5 mV) and at ss (all 30 under, the least 113.6 mV); bench nm is not written yet | >= 150 mV, 30 samples, every corner | `build/venv/bin/python tests/cases/nm_estimate/margin.py --samples 30` (the kit's mismatch models, seeds 1 to 30), cells of commit ebd6608 |
 
 The stage's delay follows its output node's time constant. R is 8.90 kohm, the load's three
 segments by the rppd model's constants. C counts every capacitance on Y and Y_N, each wiring
