@@ -9,26 +9,27 @@ yet: ev_cml_inv_x2, ev_cml2cmos_x2, the dynamic ev_dcml_inv_x1 and ev_ldcml_inv_
 
 ## Last landing
 
-Run: `.ci/run` on a clean clone with an empty HOME, pinned to 2 cores (`taskset -c 2,3`), on
-commit e1ef2d0, 2026-12-20 (total 30 min 31 s wall clock), while a second `.ci/run` of the
-commit before it ran on two of the machine's other cores. The clone sat beside the lock, so
-signoff's lock check compared it (2 of 2 items passed).
+Run: `.ci/run` on a clean clone with an empty HOME, pinned to 2 cores (`taskset -c 6,7`), on
+commit 5a89aa7, 2026-12-20 (total 31 min 50 s wall clock), with nothing else running on the
+machine. The clone sat beside the lock, so signoff's lock check compared it (2 of 2 items
+passed).
 
 | step | time |
 |---|---|
-| setup (`make setup`: build/venv and build/kpex-venv, the packages from PyPI, the project) | 22 s |
-| build (`make all`: cells, views, signoff extract of the cells and of the kit's sg13g2_buf_1, the driver edges at 3 corners, the characterisation of 8 cells at 3 corners on 2 workers, one kpex extraction and its table run, template check) | 363 s |
-| routed block (`make block`: the flow with metal fill off the pins, the SPEF with the fill's load, the block check, the timing at tt and the density deck) | 51 s |
-| unit tests (659 passed, 11 listed misses as xfail; pytest) | 740 s |
-| `signoff run signoff/evencurrent.toml` | 635 s |
+| setup (`make setup`: build/venv and build/kpex-venv, the packages from PyPI, the project) | 24 s |
+| build (`make all`: cells, views, signoff extract of the cells and of the kit's sg13g2_buf_1, the driver edges at 3 corners, the characterisation of 8 cells at 3 corners on 2 workers, one kpex extraction and its table run, template check) | 331 s |
+| routed block (`make block`: the flow with metal fill off the pins, the SPEF with the fill's load, the block check, the timing at tt and the density deck) | 52 s |
+| unit tests (659 passed, 11 listed misses as xfail; pytest) | 765 s |
+| `signoff run signoff/evencurrent.toml` | 717 s |
 | parametric variants (`make parametric`: 20 cells through drc, lvs and lef) | 20 s |
-| total | 30 min 31 s |
+| total | 31 min 50 s |
 
-Every step took about twice as long as in the landing before (commit 0df3a44: 13 min 6 s on 2
-cores, setup 12 s, build 135 s, block 25 s, unit tests 347 s with 637 passed, signoff 260 s,
-parametric variants 7 s), though the two runs had their own cores. The code added since adds 22
-unit tests; how much of the rest comes from the two runs sharing the machine was
-not measured.
+Every step took two to three times as long as in the landing before (commit 0df3a44: 13 min 6 s
+on 2 cores, setup 12 s, build 135 s, block 25 s, unit tests 347 s with 637 passed, signoff 260
+s, parametric variants 7 s). The code added since adds 22 unit tests and changes no simulation
+that the build or signoff runs. Two runs of commits 72ebca5 and e1ef2d0 at the same time, each on
+its own 2 cores, took 30 min 36 s and 30 min 31 s. The cause of the slower machine was not
+traced.
 
 The landing of the first pass of mirror-image halves (commit aa404b7) took 15 min 0 s while a
 `make all` ran on six other cores: setup 13 s, build 170 s, block 30 s, unit tests 364 s (636
