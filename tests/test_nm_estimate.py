@@ -86,3 +86,18 @@ def test_garbled_sweep_fails(tmp_path, text):
 def test_missing_sweep_fails(tmp_path):
     with pytest.raises(OSError):
         margin.read_sweep(str(tmp_path / "none.txt"))
+
+
+def test_mismatch_header_takes_both_mismatch_sections():
+    corner = {"process": "tt", "temp": 25, "vdd": 1.2}
+    lines = margin.header(corner, 7)
+    assert [ln.split()[-1] for ln in lines if "cornerMOSlv" in ln or "cornerRES" in ln] == [
+        "mos_tt_mismatch", "res_typ_mismatch"]
+    assert ".option seed=7" in lines and ".param mm_ok=1" in lines
+    assert not any("mismatch" in ln for ln in margin.header(corner, None))
+
+
+def test_header_without_the_sections_fails(monkeypatch):
+    monkeypatch.setattr(margin.benches, "header", lambda corner, root: ".temp 25\n")
+    with pytest.raises(ValueError):
+        margin.header({"process": "tt"}, 1)

@@ -29,6 +29,9 @@ def header(corner, seed):
     for line in lines:
         m = re.fullmatch(r"(\.lib \S+/corner(?:MOSlv|RES)\.lib \S+)", line)
         out.append(m[1] + "_mismatch" if m else line)
+    # a header that matched neither line would give the nominal margin for every sample
+    if sum(line.endswith("_mismatch") for line in out) != 2:
+        raise ValueError(f"no MOSlv and RES sections to take mismatch in: {lines}")
     return out + [".param mm_ok=1", f".option seed={seed}"]
 
 
